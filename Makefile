@@ -1,0 +1,33 @@
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS := balun mixer lo_quadrature vga bias
+NETLISTS := $(CELLS:%=build/sch/%.spice)
+CONFIG := signoff/downconverter.toml
+
+.PHONY: all netlists channel test pytest signoff clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# xschem needs its own folder under HOME, which is empty in CI
+build/sch/%.spice: xschem/%.sch
+	@mkdir -p build/sch "$(HOME)/.xschem"
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/sch $<
+	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+channel: netlists
+	signoff sim $(CONFIG) conversion --corner tt
+
+pytest:
+	python3 -m pytest -q
+
+signoff: netlists
+	signoff run $(CONFIG)
+
+test: netlists pytest signoff
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,43 @@
+downconverter: conversion gain, image rejection and power at the highest gain state
+* IF at LO + 20 MHz, -40 dBm available from 50 ohm.
+* TEST is held for the operating point and released at t = 0. The baseband settles within
+* 60 ns (run once with the window doubled, see the design review notes); two 20 MHz periods follow.
+
+.include $ROOT/spice/downconverter.spice
+.include $ROOT/benches/channel.inc
+
+.param flo=2.45e9 fif=20e6 prf_dbm=-40
+.param emf={sqrt(8*50*1e-3*pwr(10, prf_dbm/10))}
+.param settle=60n window=100n
+.csparam fif={fif}
+.csparam emf={emf}
+.csparam settle={settle}
+.csparam tstop={settle+window}
+
+* RF SOURCE, DC BLOCKED
+Vrf rf_src 0 sin(0 {emf} {flo+fif})
+Rrf rf_src rf_x 50
+Crf rf_x rf_in 10n
+
+* STATE 3, TEST RELEASED AT 0
+Vg1 g1_src 0 {vdd}
+Rg1 g1_src gain1 500
+Vg0 g0_src 0 {vdd}
+Rg0 g0_src gain0 500
+Vtest test_src 0 pwl(0 {vdd} 100p 0)
+Rtest test_src test 500
+
+.control
+set num_threads=1
+save v(i_p) v(i_n) v(q_p) v(q_n) v(vdd) i(vdd)
+tran 10p $&tstop 0 20p
+linearize v(i_p) v(i_n) v(q_p) v(q_n) v(vdd) i(vdd)
+let vi = v(i_p) - v(i_n)
+let vq = v(q_p) - v(q_n)
+let pdd = -v(vdd) * i(vdd)
+set wr_singlescale
+set wr_vecnames
+wrdata conversion.txt vi vq pdd
+print fif emf settle > conversion.par
+.endc
+.end

@@ -1,0 +1,46 @@
+LO quadrature at the mixer switch gates
+
+* SUPPLIES AND TEST RELEASE
+VDD vdd 0 {vdd}
+VDDMIX vdd_mix 0 {vdd}
+VTEST test 0 PWL(0 {vdd} 100p 0)
+
+* LO SOURCE, 0 DBM INTO 100 OHM
+VLOP lo_p_emf 0 SIN(0 0.447 {flo})
+VLON lo_n_emf 0 SIN(0 -0.447 {flo})
+RLOP lo_p_emf lo_p 50
+RLON lo_n_emf lo_n 50
+VFREQ lo_ghz 0 {flo/1e9}
+
+* QUADRATURE GENERATOR AND MIXER LOADS
+XDUT lo_p lo_n test loi_p loi_n loq_p loq_n vdd 0 lo_quadrature
+XMIXI rf_p rf_n loi_p loi_n mix_i_p mix_i_n ibias_i vdd_mix 0 mixer
+XMIXQ rf_p rf_n loq_p loq_n mix_q_p mix_q_n ibias_q vdd_mix 0 mixer
+IBI vdd_mix ibias_i 100u
+IBQ vdd_mix ibias_q 100u
+VRF rf_dc 0 0.9
+RRFP rf_dc rf_p 50
+RRFN rf_dc rf_n 50
+
+* Full swing returns within 10 ns of the TEST release at every corner, so the
+* fundamentals are taken over the 19 LO cycles or so from 40 ns to 48 ns.
+.control
+set num_threads=1
+op
+print v(xdut.g_ip) v(xdut.g_in) v(xdut.g_qp) v(xdut.g_qn) v(xdut.a_qp) v(xdut.a_qn)
+
+save v(loi_p) v(loi_n) v(loq_p) v(loq_n) v(lo_ghz) i(vdd)
+tran 2p 48n 40n
+meas tran supply_a avg i(vdd) from=40n to=48n
+let supply_ma = -1000*supply_a
+print supply_ma
+
+linearize v(loi_p) v(loi_n) v(loq_p) v(loq_n) v(lo_ghz)
+let gate_i = v(loi_p) - v(loi_n)
+let gate_q = v(loq_p) - v(loq_n)
+let lo_ghz = v(lo_ghz)
+set wr_singlescale
+set wr_vecnames
+wrdata quadrature.txt gate_i gate_q lo_ghz
+.endc
+.end

@@ -1,0 +1,1 @@
+"""Measurements on the waveforms and sweeps that the channel's benches write."""

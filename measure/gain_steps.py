@@ -1,0 +1,37 @@
+"""Gain range and smallest step over the four gain states."""
+
+import sys
+
+import numpy as np
+
+from measure.waves import MeasureError, column, read_table, report, run_dir
+
+
+def range_and_min_step(gains_db):
+    """Gains in dB ordered from state 0 to state 3: (state 3 less state 0, smallest step up)."""
+    gains = np.asarray(gains_db, dtype=float)
+    if len(gains) != 4:
+        raise MeasureError(f"expected four gain states, got {len(gains)}")
+    steps = np.diff(gains)
+    return float(gains[-1] - gains[0]), float(steps.min())
+
+
+def gains_by_state(table):
+    states = column(table, "state")
+    if sorted(states) != [0, 1, 2, 3]:
+        raise MeasureError(f"states {list(states)} are not 0 to 3")
+    return column(table, "gain_db")[np.argsort(states)]
+
+
+def main():
+    table = read_table(run_dir() / "gain_steps.txt")
+    full_range, min_step = range_and_min_step(gains_by_state(table))
+    report("range_db", full_range)
+    report("min_step_db", min_step)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as error:
+        sys.exit(f"gain_steps: {error}")

@@ -1,0 +1,30 @@
+import numpy as np
+import pytest
+
+from measure.gain_steps import gains_by_state, range_and_min_step
+from measure.waves import MeasureError
+
+
+def test_known_range_and_step():
+    assert range_and_min_step([-13.5, -8.0, -2.5, 3.0]) == pytest.approx((16.5, 5.5))
+
+
+@pytest.mark.parametrize("gains, smallest", [([-13, -8, -7, 3], 1.0), ([-13, -12, -3, 3], 1.0)])
+def test_smallest_step_in_either_place(gains, smallest):
+    assert range_and_min_step(gains)[1] == pytest.approx(smallest)
+
+
+def test_a_step_down_is_negative():
+    assert range_and_min_step([-13, -5, -6, 3])[1] == pytest.approx(-1)
+
+
+def test_states_are_sorted():
+    table = {"state": np.array([3, 1, 0, 2]), "gain_db": np.array([3.0, -8.0, -13.5, -2.5])}
+    assert list(gains_by_state(table)) == [-13.5, -8.0, -2.5, 3.0]
+
+
+def test_three_states_fail():
+    with pytest.raises(MeasureError):
+        range_and_min_step([-13, -8, 3])
+    with pytest.raises(MeasureError):
+        gains_by_state({"state": np.array([0, 1, 2]), "gain_db": np.array([1.0, 2.0, 3.0])})
