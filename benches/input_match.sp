@@ -1,6 +1,8 @@
 downconverter: input return loss over 2.40 to 2.50 GHz
 * AC at RF_IN with the LO held static (TEST high) and the highest gain state. The reference plane is
-* the 50 ohm source's terminal ahead of the DC block.
+* the 50 ohm source's terminal ahead of the DC block. A second sweep records the balun's response,
+* loaded by both mixers, from the matched pin to its differential output: gain at 2.47 GHz, output
+* pole and tilt over LO +/- 380 MHz (not judged here).
 
 .include $ROOT/spice/downconverter.spice
 .include $ROOT/benches/channel.inc
@@ -28,5 +30,9 @@ let gamma_im = imag(2 * v(rf_x) - 1)
 set wr_singlescale
 set wr_vecnames
 wrdata input_match.txt gamma_re gamma_im
+ac dec 100 10e6 20e9
+let balun = (v(xdut.bal_p) - v(xdut.bal_n)) / 0.5
+let balun_db = db(balun)
+wrdata balun.txt balun_db
 .endc
 .end

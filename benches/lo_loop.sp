@@ -21,8 +21,8 @@ XMP1 x1 g vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=12 nf=2 ad=1.74 as=3.48 p
 * SECOND AND THIRD STAGES AS LOAD
 XMN2 x2 x1 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 XMP2 x2 x1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 mult=1 m=1
-XMN3 x3 x2 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
-XMP3 x3 x2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=5 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 mult=1 m=1
+XMN3 x3 x2 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 mult=1 m=1
+XMP3 x3 x2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=15 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16 nrd=0.0193 nrs=0.0193 sa=0 sb=0 sd=0 mult=1 m=1
 
 * LOOP BROKEN AT THE FEEDBACK RESISTOR
 * The inductor carries the DC bias, and the capacitor injects the test signal.

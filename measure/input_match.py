@@ -16,10 +16,32 @@ def worst_return_loss_db(gamma):
     return float(np.min(-20 * np.log10(magnitude)))
 
 
+def balun_response(freqs, gains_db, flo=2.45e9, offset=380e6, reference=100e6):
+    """Gain at flo + 20 MHz, -3 dB pole and tilt (lower sideband less upper) over flo +/- offset."""
+    freqs = np.asarray(freqs, dtype=float)
+    gains = np.asarray(gains_db, dtype=float)
+    if np.any(np.diff(freqs) <= 0) or freqs[0] > reference or freqs[-1] < flo + offset:
+        raise MeasureError("the balun sweep does not cover its frequencies in order")
+    level = np.interp(reference, freqs, gains)
+    below = np.nonzero((gains <= level - 3) & (freqs > reference))[0]
+    if len(below) == 0:
+        raise MeasureError("the balun response never falls 3 dB")
+    k = below[0]
+    pole = np.interp(level - 3, [gains[k], gains[k - 1]], [freqs[k], freqs[k - 1]])
+    tilt = np.interp(flo - offset, freqs, gains) - np.interp(flo + offset, freqs, gains)
+    return float(np.interp(flo + 20e6, freqs, gains)), float(pole), float(tilt)
+
+
 def main():
-    table = read_table(run_dir() / "input_match.txt")
+    folder = run_dir()
+    table = read_table(folder / "input_match.txt")
     gamma = column(table, "gamma_re") + 1j * column(table, "gamma_im")
     report("return_loss_db", worst_return_loss_db(gamma))
+    balun = read_table(folder / "balun.txt")
+    gain, pole, tilt = balun_response(column(balun, "frequency"), column(balun, "balun_db"))
+    report("balun_gain_db", gain)
+    report("balun_pole_ghz", pole / 1e9)
+    report("balun_tilt_db", tilt)
 
 
 if __name__ == "__main__":

@@ -1,5 +1,7 @@
 import math
 
+import numpy as np
+
 import pytest
 
 from measure.input_match import worst_return_loss_db
@@ -26,3 +28,24 @@ def test_worst_return_loss(gammas):
 def test_no_points_fail():
     with pytest.raises(MeasureError):
         worst_return_loss_db([])
+
+
+def test_balun_response_of_a_known_pole():
+    from measure.input_match import balun_response
+
+    freqs = np.logspace(7, np.log10(20e9), 400)
+    gains = 20 * np.log10(6 / np.abs(1 + 1j * freqs / 4.5e9))
+    gain, pole, tilt = balun_response(freqs, gains)
+    assert pole == pytest.approx(4.5e9, rel=0.01)
+    assert gain == pytest.approx(20 * np.log10(6 / abs(1 + 1j * 2.47 / 4.5)), abs=0.01)
+    expected_tilt = 20 * np.log10(abs(1 + 1j * 2.83 / 4.5) / abs(1 + 1j * 2.07 / 4.5))
+    assert tilt == pytest.approx(expected_tilt, abs=0.01)
+    assert tilt > 0
+
+
+def test_balun_sweep_that_stops_short_fails():
+    from measure.input_match import balun_response
+
+    freqs = np.linspace(1e7, 2e9, 50)
+    with pytest.raises(MeasureError):
+        balun_response(freqs, np.zeros_like(freqs))

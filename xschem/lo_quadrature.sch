@@ -137,7 +137,7 @@ T {20 kohm self-bias} 60 60 0 0 0.25 0.25 {}
 T {hold pair, nMOS is the dummy} 160 60 0 0 0.25 0.25 {}
 T {lvt so both devices conduct at ss_cold, area for Vth matching} 360 60 0 0 0.25 0.25 {}
 T {lvt, trip point tracks the first stage} 560 90 0 0 0.25 0.25 {}
-T {fan-out about 2.5 into two switch gates} 760 60 0 0 0.25 0.25 {}
+T {tapered for sharp edges on two W=12 switch gates} 760 60 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CC_IP model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l67 sig_type=std_logic lab=b_ip}
 C {lab_pin.sym} 0 30 0 0 {name=l68 sig_type=std_logic lab=g_ip}

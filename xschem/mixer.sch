@@ -35,7 +35,7 @@ mult=1}
 C {lab_pin.sym} 100 -30 0 1 {name=l4 lab=VDD}
 C {lab_pin.sym} 100 30 0 1 {name=l5 lab=OUT_N}
 C {lab_pin.sym} 80 0 0 0 {name=l6 lab=VSS}
-T {400 ohm at 0.85 mA, 0.34 V drop.
+T {685 ohm at 0.59 mA, 0.41 V drop at tt.
 Wide, so the head is a small share.} -60 50 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=Cload_p model=cap_mim_m3_1 W=17.1 L=17.1 MF=1 spiceprefix=X}
@@ -44,14 +44,14 @@ C {lab_pin.sym} 300 30 0 1 {name=l8 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=Cload_n model=cap_mim_m3_1 W=17.1 L=17.1 MF=1 spiceprefix=X}
 C {lab_pin.sym} 400 -30 0 1 {name=l9 lab=OUT_N}
 C {lab_pin.sym} 400 30 0 1 {name=l10 lab=VSS}
-T {1.25 pF, with the VGA input (0.32 pF in state 3)
+T {0.6 pF, with the VGA input (0.32 pF in state 3)
 R_L times the whole node capacitance is 0.63 ns.} 240 50 0 0 0.2 0.2 {}
 
 T {SWITCHING QUAD} -40 180 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=Mswitch_1
 L=0.15
-W=8
-nf=4
+W=12
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -68,8 +68,8 @@ C {lab_pin.sym} 20 330 0 1 {name=l13 lab=tail_p}
 C {lab_pin.sym} 20 300 0 1 {name=l14 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 200 300 0 0 {name=Mswitch_2
 L=0.15
-W=8
-nf=4
+W=12
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -86,8 +86,8 @@ C {lab_pin.sym} 220 330 0 1 {name=l17 lab=tail_p}
 C {lab_pin.sym} 220 300 0 1 {name=l18 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=Mswitch_3
 L=0.15
-W=8
-nf=4
+W=12
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -104,8 +104,8 @@ C {lab_pin.sym} 420 330 0 1 {name=l21 lab=tail_n}
 C {lab_pin.sym} 420 300 0 1 {name=l22 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=Mswitch_4
 L=0.15
-W=8
-nf=4
+W=12
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -120,7 +120,7 @@ C {lab_pin.sym} 620 270 0 1 {name=l23 lab=OUT_N}
 C {lab_pin.sym} 580 300 0 0 {name=l24 lab=LO_N}
 C {lab_pin.sym} 620 330 0 1 {name=l25 lab=tail_n}
 C {lab_pin.sym} 620 300 0 1 {name=l26 lab=VSS}
-T {size fixed with the LO drivers} -60 350 0 0 0.2 0.2 {}
+T {W=12 for switch gm, sized with the LO drivers} -60 350 0 0 0.2 0.2 {}
 
 T {RF PAIR} -40 480 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=Mrf_p
@@ -159,8 +159,8 @@ C {lab_pin.sym} 220 570 0 1 {name=l31 lab=tail_n}
 C {lab_pin.sym} 180 600 0 0 {name=l32 lab=rf_gate_n}
 C {lab_pin.sym} 220 630 0 1 {name=l33 lab=VSS}
 C {lab_pin.sym} 220 600 0 1 {name=l34 lab=VSS}
-T {x18 of the replica, 1.8 mA each.
-Wider would pull the balun pole below 4.5 GHz through Miller.} -60 650 0 0 0.2 0.2 {}
+T {x18 of the replica, 1.7 mA each.
+Wider pulls the balun pole further down through Miller.} -60 650 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 600 0 0 {name=Ccouple_p model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
 C {lab_pin.sym} 400 570 0 1 {name=l35 lab=rf_gate_p}
@@ -283,7 +283,7 @@ C {lab_pin.sym} 820 870 0 1 {name=l61 lab=VDD}
 C {lab_pin.sym} 780 900 0 0 {name=l62 lab=bleed_g}
 C {lab_pin.sym} 820 930 0 1 {name=l63 lab=tail_n}
 C {lab_pin.sym} 820 900 0 1 {name=l64 lab=VDD}
-T {0.8 mA bleed lifts RF gm without more load drop.
+T {1.1 mA bleed lifts RF gm without more load drop.
 L=0.25 keeps its gds off the switch node.} 540 950 0 0 0.2 0.2 {}
 
 T {WIRE LOADS} -40 1080 0 0 0.4 0.4 {}
