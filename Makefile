@@ -4,7 +4,7 @@ CELLS := balun mixer lo_quadrature vga bias
 NETLISTS := $(CELLS:%=build/sch/%.spice)
 CONFIG := signoff/downconverter.toml
 
-.PHONY: all netlists channel test pytest signoff clean
+.PHONY: all netlists channel test pytest signoff review-stuck-hold clean
 
 all: netlists
 
@@ -31,3 +31,11 @@ test: netlists pytest signoff
 
 clean:
 	rm -rf build
+
+# Design review R8: the startup bench on a copy with one hold stuck on.
+# It must print no settle_ns, so signoff sim reports no value and exits non-zero.
+review-stuck-hold:
+	rm -rf build/review/stuck_hold && mkdir -p build/review/stuck_hold
+	git ls-files | tar -cf - -T - | tar -xf - -C build/review/stuck_hold
+	cd build/review/stuck_hold && patch -p1 < tests/faults/stuck_hold.patch && $(MAKE) netlists && \
+	    signoff sim $(CONFIG) startup --corner tt

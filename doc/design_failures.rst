@@ -1,0 +1,53 @@
+Design failures
+===============
+
+Each failure met while building the channel, with its cause and the fix. Figures are from schematic runs.
+
+Balun pole pulled down by a wider RF pair
+-----------------------------------------
+Widening the mixer's RF devices from 48 to 56 um for more gm moved the balun output pole to 3.97 GHz in a
+block run at tt. The Miller capacitance of the RF gates sits on the balun outputs. We went back to 48 um.
+
+Bleed device loading the switch node
+------------------------------------
+With the mixer's pMOS bleed at L = 0.15 um its output conductance (0.66 mS) shunted the switch node and cost
+gain. At L = 0.25 um it adds 0.12 mS.
+
+VGA range spread over the corners
+---------------------------------
+With the state-0 degeneration branch all poly, the gain range ran from 14.45 to 17.62 dB over the locked
+corners and reached 17.91 dB at ff_cold with high passives. The state-3 switch's on-resistance moves with
+temperature while the poly moves with its own corner. One switch is now held on in the state-0 branch, so
+the range follows the state-3 switch, and a VGA run over the corners and crossings gave 15.50 to 16.61 dB.
+
+Bias outputs low at ss_cold
+---------------------------
+With regular-Vt pMOS mirrors the pMOS diode needed about 1.3 V cold, which left the nMOS mirror's drain at
+0.32 V and every output about 5% low at ss_cold. The pMOS devices are now lvt.
+
+LO first inverter starved at ss_cold
+------------------------------------
+With standard-Vt devices the self-biased first inverter drew 2 uA at ss_cold, in subthreshold. Its devices
+and the second stage's are now lvt.
+
+Mixer load capacitor sized for an estimated VGA input
+-----------------------------------------------------
+The mixer's MIM load was first sized against an estimated VGA input of 0.45 pF. The VGA came out at 0.32 pF in
+state 3, which put the bandwidth at about 274 MHz (mean of both sidebands) at tt against 253 MHz. The MIM
+was enlarged by the difference.
+
+Channel gain short at ss_hot_lowrc
+----------------------------------
+The first assembly of the five cells gave 22.9 dB at tt and 15.7 dB at ss_hot_lowrc in ``conversion``,
+missing the 18 dB row by 2.3 dB. Three causes added up: the mixer's load carried most of the RF current,
+so R_L was held to 400 ohm by headroom; the LO edges from the first-cut drivers were slow enough to cost
+0.5 to 1.2 dB; and the 8 um switches had little gm against the RF device's output conductance. We raised
+the bleed to 1.1 mA so that R_L could rise to about 685 ohm at the same drop, made the last two inverters
+of each LO chain three times wider, and widened the switches to 12 um. ``conversion`` then gave 28.9 dB at
+tt and 22.9 dB at ss_hot_lowrc.
+
+Bandwidth read against the lowest tone
+--------------------------------------
+The first bandwidth measurement took its 0 dB level from the lowest tone (10 or 20 MHz), which already sits
+below the response at DC. On a single pole at 125 MHz it read 2% high. It now extrapolates 1/|H|^2 to 0 Hz
+from the two lowest tones, which is exact for one pole.
