@@ -1,6 +1,7 @@
 downconverter: baseband gain range and steps, mixer with a static LO into the VGA and its loads
 * The RF inputs are driven differentially from 150 ohm per side, as from the balun, and the LO gates are
-* held as in test mode. AC at 20 MHz in each of the four gain states.
+* held as in test mode. AC at 20 MHz in each of the four gain states. A sweep in state 3 records the
+* mixer output pole, whose RC product is budgeted at 0.63 ns (not judged here).
 
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
@@ -48,5 +49,10 @@ foreach code 0 1 2 3
   let g = db(v(out_p) - v(out_n))
   echo "$code $&g" >> gain_steps.txt
 end
+ac dec 50 10e6 2e9
+let mixer_db = db(v(mix_p) - v(mix_n))
+set wr_singlescale
+set wr_vecnames
+wrdata mixer_pole.txt mixer_db
 .endc
 .end

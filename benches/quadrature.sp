@@ -3,7 +3,8 @@ LO quadrature at the mixer switch gates
 * SUPPLIES AND TEST RELEASE
 VDD vdd 0 {vdd}
 VDDMIX vdd_mix 0 {vdd}
-VTEST test 0 PWL(0 {vdd} 100p 0)
+VTEST test_src 0 PWL(0 {vdd} 100p 0)
+RTEST test_src test 500
 
 * LO SOURCE, 0 DBM INTO 100 OHM
 VLOP lo_p_emf 0 SIN(0 0.447 {flo})

@@ -2,7 +2,8 @@ LO driver start-up after supply ramp and test-mode release
 
 * SUPPLY RAMP AND TEST PULSE
 VDD vdd 0 PWL(0 0 10n {vdd})
-VTEST test 0 PWL(0 0 100n 0 100.2n {vdd} 130n {vdd} 130.2n 0)
+VTEST test_src 0 PWL(0 0 100n 0 100.2n {vdd} 130n {vdd} 130.2n 0)
+RTEST test_src test 500
 
 * LO SOURCE, 0 DBM INTO 100 OHM
 VLOP lo_p_emf 0 SIN(0 0.447 2.45e9)

@@ -29,7 +29,8 @@ locked corners.
      - 370 ohm with 1.5 pF is 287 MHz, not 250, and with the kit's spread ff_cold reaches 386 to 392 MHz.
      - high
      - The RC product on each mixer output, 0.63 ns counting all capacitance, is the controlling number.
-     - ``bandwidth`` at every corner in the full run: 186.8 MHz (ss_hot) to 357.3 MHz (ff_cold).
+     - ``gain_steps`` prints the mixer output's RC product: 0.633 ns at tt, 0.49 ns (ff_cold) to 0.80 ns
+       (ss_hot). ``bandwidth`` at every corner in the full run: 186.8 MHz (ss_hot) to 357.3 MHz (ff_cold).
    * - R3
      - The balun pole tilts the converted response, so the two sidebands have different corners and a
        one-sided sweep can miss either limit.

@@ -4,6 +4,7 @@ import sys
 
 import numpy as np
 
+from measure.bandwidth import corner_frequency
 from measure.waves import MeasureError, column, read_table, report, run_dir
 
 
@@ -23,11 +24,20 @@ def gains_by_state(table):
     return column(table, "gain_db")[np.argsort(states)]
 
 
+def rc_product_ns(freqs, gains_db):
+    """RC of a single pole at the response's -3 dB corner."""
+    corner = corner_frequency(freqs, 10 ** (np.asarray(gains_db) / 20))
+    return 1e9 / (2 * np.pi * corner)
+
+
 def main():
-    table = read_table(run_dir() / "gain_steps.txt")
+    folder = run_dir()
+    table = read_table(folder / "gain_steps.txt")
     full_range, min_step = range_and_min_step(gains_by_state(table))
     report("range_db", full_range)
     report("min_step_db", min_step)
+    sweep = read_table(folder / "mixer_pole.txt")
+    report("mixer_rc_ns", rc_product_ns(column(sweep, "frequency"), column(sweep, "mixer_db")))
 
 
 if __name__ == "__main__":

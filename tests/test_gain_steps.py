@@ -28,3 +28,12 @@ def test_three_states_fail():
         range_and_min_step([-13, -8, 3])
     with pytest.raises(MeasureError):
         gains_by_state({"state": np.array([0, 1, 2]), "gain_db": np.array([1.0, 2.0, 3.0])})
+
+
+def test_rc_product_of_a_known_pole():
+    from measure.gain_steps import rc_product_ns
+
+    freqs = np.logspace(7, np.log10(2e9), 136)
+    gains = 20 * np.log10(4 / np.abs(1 + 1j * freqs * 2 * np.pi * 0.63e-9))
+    assert rc_product_ns(freqs, gains) == pytest.approx(0.63, rel=0.01)
+    assert rc_product_ns(freqs, gains - 6) == pytest.approx(0.63, rel=0.01)
