@@ -142,7 +142,7 @@ mult=1}
 C {lab_pin.sym} 300 270 0 1 {name=l30 lab=VDD}
 C {lab_pin.sym} 300 330 0 1 {name=l31 lab=BAL_N}
 C {lab_pin.sym} 280 300 0 0 {name=l32 lab=VSS}
-T {150 ohm holds the RF pole up, 3.9 GHz loaded at tt} 160 350 0 0 0.2 0.2 {}
+T {150 ohm holds the RF pole above 4.5 GHz} 160 350 0 0 0.2 0.2 {}
 
 T {COMMON-GATE BIAS} 460 180 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 300 0 0 {name=Mpull

@@ -187,6 +187,13 @@ C {lab_pin.sym} 700 570 0 1 {name=l42 lab=IBIAS}
 C {lab_pin.sym} 700 630 0 1 {name=l43 lab=rf_gate_n}
 C {lab_pin.sym} 680 600 0 0 {name=l44 lab=VSS}
 T {150k with 1.9p, high-pass near 0.55 MHz} 360 650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 600 0 0 {name=Cneut_p model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {lab_pin.sym} 800 570 0 1 {name=l201 lab=rf_gate_p}
+C {lab_pin.sym} 800 630 0 1 {name=l202 lab=tail_n}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 600 0 0 {name=Cneut_n model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {lab_pin.sym} 900 570 0 1 {name=l203 lab=rf_gate_n}
+C {lab_pin.sym} 900 630 0 1 {name=l204 lab=tail_p}
+T {cross-coupled copies of Cgd cancel the RF pair's Miller load} 760 650 0 0 0.2 0.2 {}
 
 T {BIAS AND BLEED} -40 780 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=Mref
