@@ -51,3 +51,14 @@ Bandwidth read against the lowest tone
 The first bandwidth measurement took its 0 dB level from the lowest tone (10 or 20 MHz), which already sits
 below the response at DC. On a single pole at 125 MHz it read 2% high. It now extrapolates 1/|H|^2 to 0 Hz
 from the two lowest tones, which is exact for one pole.
+
+Balun pole pulled down by the mixers' Miller load
+-------------------------------------------------
+After the bleed was raised, less current flowed in the switches, their gm fell, and the RF pair's gate-drain
+capacitance was multiplied by a larger gain to the switch node. With both mixers on its outputs the balun's
+pole fell to 3.9 GHz at tt and 3.3 GHz at ss_hot (``input_match``), against 4.5 GHz, and its tilt over
+LO +/- 380 MHz reached 0.6 to 0.9 dB, so the two sidebands' corners differed by up to 85 MHz. Without the
+mixers the pole was at 11 GHz. Each mixer now has a 4 um x 4 um MIM from each RF gate to the opposite switch
+node, a copy of Cgd that cancels the Miller current. The pole is back at 5.3 to 6.8 GHz and the tilt at 0.23
+to 0.29 dB over the five corners. A 5 um copy over-neutralized the node and made the tilt negative, so the
+copy is kept a little under Cgd.

@@ -22,32 +22,33 @@ locked corners.
      - high
      - Balun load near 150 ohm, pole budgeted at 4.5 GHz or above, gain taken at 2.47 GHz and VGA state 3
        raised to +3 dB.
-     - ``input_match`` prints the balun's gain, pole and tilt, loaded by both mixers, at every corner. The
-       gain holds (13.6 dB at tt, 13.7 dB at ss_hot, channel 22.9 dB at ss_hot_lowrc), but the pole is
-       3.9 GHz at tt and 3.3 GHz at ss_hot. The pole budget is still open and listed in signoff/pending.
+     - ``input_match`` prints the balun's gain, pole and tilt, loaded by both mixers, at every corner: 14.9 dB
+       and 6.0 GHz at tt, 15.5 dB and 5.3 GHz at ss_hot. ``conversion`` gives 24.2 dB at ss_hot_lowrc. The pole
+       needed neutralization of the mixers' Miller load (see the design failure notes).
    * - R2
      - 370 ohm with 1.5 pF is 287 MHz, not 250, and with the kit's spread ff_cold reaches 386 to 392 MHz.
      - high
      - The RC product on each mixer output, 0.63 ns counting all capacitance, is the controlling number.
-     - ``gain_steps`` prints the mixer output's RC product: 0.633 ns at tt, 0.49 ns (ff_cold) to 0.80 ns
-       (ss_hot). ``bandwidth`` at every corner in the full run: 186.8 MHz (ss_hot) to 357.3 MHz (ff_cold).
+     - ``gain_steps`` prints the mixer output's RC product: 0.636 ns at tt, 0.49 ns (ff_cold) to 0.80 ns
+       (ss_hot). ``bandwidth`` at every corner in the full run: 186.7 MHz (ss_hot) to 342.4 MHz
+       (ss_hot_lowrc).
    * - R3
      - The balun pole tilts the converted response, so the two sidebands have different corners and a
        one-sided sweep can miss either limit.
      - high
      - Tilt held within 0.3 dB over LO +/- 380 MHz, and bandwidth printed and judged for each sideband.
-     - ``bandwidth`` prints both sidebands: 232.4 and 274.4 MHz at tt. The tilt is 0.60 to 0.92 dB, over its
-       0.3 dB budget, and is listed in signoff/pending.
+     - ``bandwidth`` prints both sidebands: 237.2 and 263.0 MHz at tt. ``input_match`` puts the balun tilt
+       at 0.23 to 0.29 dB over the five corners.
    * - R4
      - Slow transistors with low passives at 85 C and 1.62 V lose about 5 dB, and no locked corner had it.
      - high
      - Corner ss_hot_lowrc added, typical gain budgeted at 26 dB or more.
-     - ``conversion`` in the full run: 28.9 dB at tt, 22.9 dB at ss_hot_lowrc.
+     - ``conversion`` in the full run: 30.5 dB at tt, 24.2 dB at ss_hot_lowrc.
    * - R5
      - The headroom at ss_cold used nominal resistors, leaving the VGA sinks at their saturation edge.
      - medium
      - Headroom redone with high resistors, sinks sized for 0.15 V, IBIAS shunt 1 Mohm.
-     - ``compression`` at ss_cold: -2.5 dBm, with the VGA compressing first. The operating point of the
+     - ``compression`` at ss_cold: -2.1 dBm, with the VGA compressing first. The operating point of the
        ``gain_steps`` circuit at ss_cold puts the mixer output at 1.14 V and the VGA sources at 0.30 V.
    * - R6
      - Transients started with the LO stopped, so a kick through the RF gates decayed over the window and
@@ -55,9 +56,9 @@ locked corners.
      - medium
      - Every RF-mode transient solves its operating point with TEST at 1 and releases it at t = 0, and each
        bench states its settling time and is run once with the window doubled.
-     - Doubled-window runs at tt: ``conversion`` gain 28.88 to 28.86 dB, ``bandwidth`` 232.4/274.4 to
-       235.4/276.9 MHz, ``test_mode`` 0.076 to 0.055 dB, ``quadrature`` 0.352 to 0.351 degrees; at ss_cold
-       ``compression`` -2.475 to -2.459 dBm.
+     - Doubled-window runs at tt: ``conversion`` gain 30.54 to 30.55 dB, ``bandwidth`` 237.2/263.0 to
+       239.7/265.3 MHz, ``test_mode`` 0.084 to 0.096 dB, ``quadrature`` 0.4464 to 0.4464 degrees at 2.45 GHz;
+       at ss_cold ``compression`` -2.144/-2.149 to -2.136/-2.151 dBm.
    * - R7
      - With the polyphase Q inputs tied only to each other, the Q half had no DC path.
      - low
@@ -75,8 +76,8 @@ locked corners.
      - The plan claimed the mixer sees less relative swing than the VGA at compression.
      - low
      - Claim removed. ``compression`` reports the stage that compresses first.
-     - ``compression`` at ss_cold: at the 1 dB point the VGA has lost 0.9 dB, the mixer 0.07 dB and the balun
-       none.
+     - ``compression`` at ss_cold: at the first level past the 1 dB point the VGA has lost 2.1 dB, the mixer
+       0.09 dB and the balun none.
    * - R10
      - The phase rows sit in a configuration of kind models, which simulates the schematic. A layout that
        adds 1.5 degrees through unequal wiring to a 2 degree schematic would still print 2 degrees.

@@ -31,20 +31,20 @@ ngspice has no periodic noise analysis.
 
 | Figure | Limit | Result (worst, where) | Status |
 |---|---|---|---|
-| Conversion gain, state 3 | at least 18 dB | 22.9 dB (ss_hot_lowrc); 28.9 dB at tt | met |
-| Image rejection | at least 20 dB | 43.7 dB (tt) | met |
-| Gain range, state 3 to state 0 | 14 to 18 dB | 15.65 to 16.29 dB | met |
+| Conversion gain, state 3 | at least 18 dB | 24.2 dB (ss_hot_lowrc); 30.5 dB at tt | met |
+| Image rejection | at least 20 dB | 50.7 dB (ff_cold) | met |
+| Gain range, state 3 to state 0 | 14 to 18 dB | 15.64 to 16.29 dB | met |
 | Smallest gain step | at least 0.1 dB | 4.63 dB (ss_cold) | met |
-| Baseband -3 dB bandwidth, each sideband | 170 to 380 MHz | 186.8 MHz (ss_hot) to 357.3 MHz (ff_cold) | met |
+| Baseband -3 dB bandwidth, each sideband | 170 to 380 MHz | 186.7 MHz (ss_hot) to 342.4 MHz (ss_hot_lowrc) | met |
 | I/Q phase error at the switch gates, 2.40 to 2.50 GHz | at most 3 deg | 0.72 deg (ss_hot, 2.50 GHz) | met |
-| I/Q phase error, 20 mismatch samples at tt | at most 3 deg | 1.55 deg | met |
-| Output 1 dB compression, state 3 | at least -10 dBm | -2.5 dBm (ss_cold) | met |
-| Test-mode step against RF-mode step | at most 0.5 dB | 0.14 dB (ss_hot) | met |
+| I/Q phase error, 20 mismatch samples at tt | at most 3 deg | 1.61 deg | met |
+| Output 1 dB compression, state 3 | at least -10 dBm | -2.1 dBm (ss_cold) | met |
+| Test-mode step against RF-mode step | at most 0.5 dB | 0.14 dB (ss_cold) | met |
 | Power, RF mode | at most 110 mW | 75.0 mW (tt) | met |
 | LO self-bias loop phase margin | at least 45 deg | 93.5 deg (ss_hot_lowrc) | met |
 | LO start-up after supply ramp or TEST release | at most 1000 ns | 16.3 ns (ss_hot) | met |
 | Noise figure, static-LO estimate (stretch) | at most 12 dB | 22.5 dB (tt) | missed |
-| Input return loss, 2.40 to 2.50 GHz (stretch) | at least 10 dB | 14.5 dB (ff_cold) | met |
+| Input return loss, 2.40 to 2.50 GHz (stretch) | at least 10 dB | 14.9 dB (ff_cold) | met |
 
 The phase rows are specified on the extracted polyphase filter and drivers. No layout exists yet, so they
 are judged on the schematic here. What is not built or not met is listed, with its reason, in
