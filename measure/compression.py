@@ -46,7 +46,7 @@ def main():
     folder = run_dir()
     values = read_params(folder / "compression.par")
     flo, fif, settle = (param(values, name) for name in ("flo", "fif", "settle"))
-    levels = column(read_table(folder / "compression.levels"), "prf_dbm")
+    levels = np.sort(column(read_table(folder / "compression.levels"), "prf_dbm"))
     if len(levels) < 3:
         raise MeasureError("fewer than three input levels were run")
     amplitudes = []

@@ -27,12 +27,12 @@ def read_table(path):
     if len(lines) < 2:
         raise MeasureError(f"{path}: no rows of data")
     names = lines[0]
+    if any(len(row) != len(names) for row in lines[1:]):
+        raise MeasureError(f"{path}: a row does not have {len(names)} columns")
     try:
         data = np.array([[float(v) for v in row] for row in lines[1:]])
     except ValueError as error:
         raise MeasureError(f"{path}: unparsed value ({error})") from None
-    if any(len(row) != len(names) for row in lines[1:]):
-        raise MeasureError(f"{path}: a row does not have {len(names)} columns")
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: non-finite value")
     return {name: data[:, i] for i, name in enumerate(names)}
