@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure.gain_steps import gains_by_state, range_and_min_step
+from measure.gain_steps import gains_by_state, range_and_min_step, rc_product_ns
 from measure.waves import MeasureError
 
 
@@ -31,8 +31,6 @@ def test_three_states_fail():
 
 
 def test_rc_product_of_a_known_pole():
-    from measure.gain_steps import rc_product_ns
-
     freqs = np.logspace(7, np.log10(2e9), 136)
     gains = 20 * np.log10(4 / np.abs(1 + 1j * freqs * 2 * np.pi * 0.63e-9))
     assert rc_product_ns(freqs, gains) == pytest.approx(0.63, rel=0.01)

@@ -4,7 +4,7 @@ import numpy as np
 
 import pytest
 
-from measure.input_match import worst_return_loss_db
+from measure.input_match import balun_response, worst_return_loss_db
 from measure.noise import BOLTZMANN, noise_figure_db
 from measure.waves import MeasureError
 
@@ -31,8 +31,6 @@ def test_no_points_fail():
 
 
 def test_balun_response_of_a_known_pole():
-    from measure.input_match import balun_response
-
     freqs = np.logspace(7, np.log10(20e9), 400)
     gains = 20 * np.log10(6 / np.abs(1 + 1j * freqs / 4.5e9))
     gain, pole, tilt = balun_response(freqs, gains)
@@ -44,8 +42,6 @@ def test_balun_response_of_a_known_pole():
 
 
 def test_balun_sweep_that_stops_short_fails():
-    from measure.input_match import balun_response
-
     freqs = np.linspace(1e7, 2e9, 50)
     with pytest.raises(MeasureError):
         balun_response(freqs, np.zeros_like(freqs))
