@@ -344,3 +344,17 @@ device="ceramic capacitor"}
 C {lab_pin.sym} 600 1170 0 1 {name=l77 lab=IBIAS}
 C {lab_pin.sym} 600 1230 0 1 {name=l78 lab=VSS}
 T {wire estimate} -20 1250 0 0 0.2 0.2 {}
+C {capa.sym} 700 1200 0 0 {name=Cw_tail_p
+m=1
+value=8f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 700 1170 0 1 {name=l79 lab=tail_p}
+C {lab_pin.sym} 700 1230 0 1 {name=l80 lab=VSS}
+C {capa.sym} 800 1200 0 0 {name=Cw_tail_n
+m=1
+value=8f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 800 1170 0 1 {name=l81 lab=tail_n}
+C {lab_pin.sym} 800 1230 0 1 {name=l82 lab=VSS}
