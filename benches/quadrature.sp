@@ -19,9 +19,16 @@ XMIXI rf_p rf_n loi_p loi_n mix_i_p mix_i_n ibias_i vdd_mix 0 mixer
 XMIXQ rf_p rf_n loq_p loq_n mix_q_p mix_q_n ibias_q vdd_mix 0 mixer
 IBI vdd_mix ibias_i 100u
 IBQ vdd_mix ibias_q 100u
-VRF rf_dc 0 0.9
-RRFP rf_dc rf_p 50
-RRFN rf_dc rf_n 50
+* RF inputs at the balun's output level and impedance
+VRF rf_dc 0 {vdd-0.38}
+RRFP rf_dc rf_p 150
+RRFN rf_dc rf_n 150
+
+* TOP-LEVEL LO WIRES
+CWLOIP loi_p 0 10f
+CWLOIN loi_n 0 10f
+CWLOQP loq_p 0 10f
+CWLOQN loq_n 0 10f
 
 * Full swing returns within 10 ns of the TEST release at every corner, so the
 * fundamentals are taken over the 19 LO cycles or so from 40 ns to 48 ns.
@@ -30,18 +37,23 @@ set num_threads=1
 op
 print v(xdut.g_ip) v(xdut.g_in) v(xdut.g_qp) v(xdut.g_qn) v(xdut.a_qp) v(xdut.a_qn)
 
-save v(loi_p) v(loi_n) v(loq_p) v(loq_n) v(lo_ghz) i(vdd)
+save v(loi_p) v(loi_n) v(loq_p) v(loq_n) v(lo_ghz) v(vdd) i(vdd)
 tran 2p 48n 40n
 meas tran supply_a avg i(vdd) from=40n to=48n
 let supply_ma = -1000*supply_a
 print supply_ma
 
-linearize v(loi_p) v(loi_n) v(loq_p) v(loq_n) v(lo_ghz)
+linearize v(loi_p) v(loi_n) v(loq_p) v(loq_n) v(lo_ghz) v(vdd)
 let gate_i = v(loi_p) - v(loi_n)
 let gate_q = v(loq_p) - v(loq_n)
+let gate_ip = v(loi_p)
+let gate_in = v(loi_n)
+let gate_qp = v(loq_p)
+let gate_qn = v(loq_n)
+let supply = v(vdd)
 let lo_ghz = v(lo_ghz)
 set wr_singlescale
 set wr_vecnames
-wrdata quadrature.txt gate_i gate_q lo_ghz
+wrdata quadrature.txt gate_i gate_q gate_ip gate_in gate_qp gate_qn supply lo_ghz
 .endc
 .end

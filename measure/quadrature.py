@@ -5,10 +5,11 @@ import sys
 
 import numpy as np
 
-from measure.waves import MeasureError, column, read_table, report, run_dir, tones
+from measure.waves import MeasureError, column, read_table, report, run_dir, tones, window
 
 TABLE = "quadrature.txt"
 HARMONICS = 7
+GATES = ("gate_ip", "gate_in", "gate_qp", "gate_qn")
 
 
 def lo_frequency(table):
@@ -35,6 +36,22 @@ def phase_error_deg(phase_deg):
     return abs((phase_deg - 90 + 180) % 360 - 180)
 
 
+def duty_cycle(t, y, threshold, period):
+    """Share of the whole periods ending at the last sample that y spends above threshold."""
+    t = np.asarray(t, dtype=float)
+    first = window(t, None, period)
+    tw, above = t[first:], np.asarray(y, dtype=float)[first:] - threshold
+    if np.all(above > 0) or np.all(above <= 0):
+        raise MeasureError(f"the gate never crosses {threshold:g} V")
+    # exact for the piecewise-linear record: each step counts the part of it above threshold
+    start, stop = above[:-1], above[1:]
+    step = np.diff(tw)
+    share = (start + stop > 0).astype(float)
+    crossing = start * stop < 0
+    share[crossing] = np.maximum(start, stop)[crossing] / np.abs(stop - start)[crossing]
+    return float(np.sum(step * share) / (tw[-1] - tw[0]))
+
+
 def measure(path):
     table = read_table(path)
     t = column(table, "time")
@@ -43,9 +60,20 @@ def measure(path):
     return phase_error_deg(phase)
 
 
+def duty_cycles(path):
+    """Duty cycle of each switch gate against half the supply, in percent."""
+    table = read_table(path)
+    t = column(table, "time")
+    period = 1 / lo_frequency(table)
+    half = column(table, "supply").mean() / 2
+    return {name: 100 * duty_cycle(t, column(table, name), half, period) for name in GATES}
+
+
 def main():
     try:
         report("phase_error_deg", measure(run_dir() / TABLE), ".4f")
+        for name, duty in duty_cycles(run_dir() / TABLE).items():
+            report(f"duty_{name[5:]}_pct", duty, ".2f")
     except MeasureError as error:
         print(f"quadrature: {error}", file=sys.stderr)
         return 1
