@@ -4,7 +4,7 @@ CELLS := balun mixer lo_quadrature vga bias
 NETLISTS := $(CELLS:%=build/sch/%.spice)
 CONFIG := signoff/downconverter.toml
 
-.PHONY: all netlists channel test pytest signoff review-stuck-hold clean
+.PHONY: all netlists channel test pytest signoff review-stuck-hold review-noise-injection clean
 
 all: netlists
 
@@ -39,3 +39,8 @@ review-stuck-hold:
 	git ls-files | tar -cf - -T - | tar -xf - -C build/review/stuck_hold
 	cd build/review/stuck_hold && patch -p1 < tests/faults/stuck_hold.patch && $(MAKE) netlists && \
 	    signoff sim $(CONFIG) startup --corner tt
+
+# Design review R12: a 20 MHz tone into the balun's bias filter, read at the I output with the LO held
+# static and with it switching. It prints how much the switching mixer rejects the tone (rejection_db).
+review-noise-injection: netlists
+	signoff sim benches/review.toml noise_injection --corner tt --out build/review
