@@ -43,4 +43,4 @@ review-stuck-hold:
 # Design review R12: a 20 MHz tone into the balun's bias filter, read at the I output with the LO held
 # static and with it switching. It prints how much the switching mixer rejects the tone (rejection_db).
 review-noise-injection: netlists
-	signoff sim benches/review.toml noise_injection --corner tt --out build/review
+	signoff sim benches/review.toml noise_injection --corner tt --out build/review/noise_injection
