@@ -16,7 +16,7 @@ C {iopin.sym} -1600 -400 0 0 {name=p9 lab=VSS}
 
 T {POLYPHASE STAGE 1} -1340 -120 0 0 0.4 0.4 {}
 T {150 ohm as two 300 ohm strips for matching} -1340 -90 0 0 0.25 0.25 {}
-T {0.53 pF, 2.0 GHz} -1140 -90 0 0 0.25 0.25 {}
+T {0.53 pF as two units, 2.0 GHz} -1140 -90 0 0 0.25 0.25 {}
 T {Q inputs tied to VSS, which also gives the Q half its DC path} -1340 1300 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} -1300 0 0 0 {name=R1A L=4.0 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} -1300 -30 0 0 {name=l1 sig_type=std_logic lab=LO_P}
@@ -26,9 +26,12 @@ C {sky130_fd_pr/res_high_po_5p73.sym} -1200 0 0 0 {name=R1B L=4.0 model=res_high
 C {lab_pin.sym} -1200 -30 0 0 {name=l4 sig_type=std_logic lab=LO_P}
 C {lab_pin.sym} -1200 30 0 0 {name=l5 sig_type=std_logic lab=a_ip}
 C {lab_pin.sym} -1220 0 0 0 {name=l6 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -1100 0 0 0 {name=C1 model=cap_mim_m3_1 W=16.1 L=16.1 MF=1 spiceprefix=X}
-C {lab_pin.sym} -1100 -30 0 0 {name=l7 sig_type=std_logic lab=a_ip}
-C {lab_pin.sym} -1100 30 0 0 {name=l8 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -1100 0 0 0 {name=C1A model=cap_mim_m3_1 W=11.34 L=11.34 MF=1 spiceprefix=X}
+C {lab_pin.sym} -1100 -30 0 0 {name=l301 sig_type=std_logic lab=a_ip}
+C {lab_pin.sym} -1100 30 0 0 {name=l302 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -1040 0 0 0 {name=C1B model=cap_mim_m3_1 W=11.34 L=11.34 MF=1 spiceprefix=X}
+C {lab_pin.sym} -1040 -30 0 0 {name=l303 sig_type=std_logic lab=a_ip}
+C {lab_pin.sym} -1040 30 0 0 {name=l304 sig_type=std_logic lab=VSS}
 
 C {sky130_fd_pr/res_high_po_5p73.sym} -1300 400 0 0 {name=R2A L=4.0 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} -1300 370 0 0 {name=l9 sig_type=std_logic lab=LO_N}
@@ -38,9 +41,12 @@ C {sky130_fd_pr/res_high_po_5p73.sym} -1200 400 0 0 {name=R2B L=4.0 model=res_hi
 C {lab_pin.sym} -1200 370 0 0 {name=l12 sig_type=std_logic lab=LO_N}
 C {lab_pin.sym} -1200 430 0 0 {name=l13 sig_type=std_logic lab=a_in}
 C {lab_pin.sym} -1220 400 0 0 {name=l14 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -1100 400 0 0 {name=C2 model=cap_mim_m3_1 W=16.1 L=16.1 MF=1 spiceprefix=X}
-C {lab_pin.sym} -1100 370 0 0 {name=l15 sig_type=std_logic lab=a_in}
-C {lab_pin.sym} -1100 430 0 0 {name=l16 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -1100 400 0 0 {name=C2A model=cap_mim_m3_1 W=11.34 L=11.34 MF=1 spiceprefix=X}
+C {lab_pin.sym} -1100 370 0 0 {name=l305 sig_type=std_logic lab=a_in}
+C {lab_pin.sym} -1100 430 0 0 {name=l306 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -1040 400 0 0 {name=C2B model=cap_mim_m3_1 W=11.34 L=11.34 MF=1 spiceprefix=X}
+C {lab_pin.sym} -1040 370 0 0 {name=l307 sig_type=std_logic lab=a_in}
+C {lab_pin.sym} -1040 430 0 0 {name=l308 sig_type=std_logic lab=VSS}
 
 C {sky130_fd_pr/res_high_po_5p73.sym} -1300 800 0 0 {name=R3A L=4.0 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} -1300 770 0 0 {name=l17 sig_type=std_logic lab=VSS}
@@ -50,9 +56,12 @@ C {sky130_fd_pr/res_high_po_5p73.sym} -1200 800 0 0 {name=R3B L=4.0 model=res_hi
 C {lab_pin.sym} -1200 770 0 0 {name=l20 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -1200 830 0 0 {name=l21 sig_type=std_logic lab=a_qp}
 C {lab_pin.sym} -1220 800 0 0 {name=l22 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -1100 800 0 0 {name=C3 model=cap_mim_m3_1 W=16.1 L=16.1 MF=1 spiceprefix=X}
-C {lab_pin.sym} -1100 770 0 0 {name=l23 sig_type=std_logic lab=a_qp}
-C {lab_pin.sym} -1100 830 0 0 {name=l24 sig_type=std_logic lab=LO_P}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -1100 800 0 0 {name=C3A model=cap_mim_m3_1 W=11.34 L=11.34 MF=1 spiceprefix=X}
+C {lab_pin.sym} -1100 770 0 0 {name=l309 sig_type=std_logic lab=a_qp}
+C {lab_pin.sym} -1100 830 0 0 {name=l310 sig_type=std_logic lab=LO_P}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -1040 800 0 0 {name=C3B model=cap_mim_m3_1 W=11.34 L=11.34 MF=1 spiceprefix=X}
+C {lab_pin.sym} -1040 770 0 0 {name=l311 sig_type=std_logic lab=a_qp}
+C {lab_pin.sym} -1040 830 0 0 {name=l312 sig_type=std_logic lab=LO_P}
 
 C {sky130_fd_pr/res_high_po_5p73.sym} -1300 1200 0 0 {name=R4A L=4.0 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} -1300 1170 0 0 {name=l25 sig_type=std_logic lab=VSS}
@@ -62,43 +71,106 @@ C {sky130_fd_pr/res_high_po_5p73.sym} -1200 1200 0 0 {name=R4B L=4.0 model=res_h
 C {lab_pin.sym} -1200 1170 0 0 {name=l28 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -1200 1230 0 0 {name=l29 sig_type=std_logic lab=a_qn}
 C {lab_pin.sym} -1220 1200 0 0 {name=l30 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -1100 1200 0 0 {name=C4 model=cap_mim_m3_1 W=16.1 L=16.1 MF=1 spiceprefix=X}
-C {lab_pin.sym} -1100 1170 0 0 {name=l31 sig_type=std_logic lab=a_qn}
-C {lab_pin.sym} -1100 1230 0 0 {name=l32 sig_type=std_logic lab=LO_N}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -1100 1200 0 0 {name=C4A model=cap_mim_m3_1 W=11.34 L=11.34 MF=1 spiceprefix=X}
+C {lab_pin.sym} -1100 1170 0 0 {name=l313 sig_type=std_logic lab=a_qn}
+C {lab_pin.sym} -1100 1230 0 0 {name=l314 sig_type=std_logic lab=LO_N}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -1040 1200 0 0 {name=C4B model=cap_mim_m3_1 W=11.34 L=11.34 MF=1 spiceprefix=X}
+C {lab_pin.sym} -1040 1170 0 0 {name=l315 sig_type=std_logic lab=a_qn}
+C {lab_pin.sym} -1040 1230 0 0 {name=l316 sig_type=std_logic lab=LO_N}
 
 T {POLYPHASE STAGE 2} -940 -120 0 0 0.4 0.4 {}
-T {300 ohm, 0.18 pF, 2.95 GHz} -940 -90 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} -900 0 0 0 {name=R5 L=4.0 model=res_high_po_5p73 spiceprefix=X mult=1}
-C {lab_pin.sym} -900 -30 0 0 {name=l33 sig_type=std_logic lab=a_ip}
-C {lab_pin.sym} -900 30 0 0 {name=l34 sig_type=std_logic lab=b_ip}
-C {lab_pin.sym} -920 0 0 0 {name=l35 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -800 0 0 0 {name=C5 model=cap_mim_m3_1 W=9.3 L=9.3 MF=1 spiceprefix=X}
-C {lab_pin.sym} -800 -30 0 0 {name=l36 sig_type=std_logic lab=b_ip}
-C {lab_pin.sym} -800 30 0 0 {name=l37 sig_type=std_logic lab=a_qn}
+T {300 ohm as 2 x 2 strips, 0.18 pF as two units, 2.95 GHz} -940 -90 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} -960 -60 0 0 {name=R5A L=4.0 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} -960 -90 0 0 {name=l317 sig_type=std_logic lab=a_ip}
+C {lab_pin.sym} -960 -30 0 0 {name=l318 sig_type=std_logic lab=m_ip}
+C {lab_pin.sym} -980 -60 0 0 {name=l319 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_5p73.sym} -900 -60 0 0 {name=R5B L=4.0 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} -900 -90 0 0 {name=l320 sig_type=std_logic lab=a_ip}
+C {lab_pin.sym} -900 -30 0 0 {name=l321 sig_type=std_logic lab=m_ip}
+C {lab_pin.sym} -920 -60 0 0 {name=l322 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_5p73.sym} -960 60 0 0 {name=R5C L=4.0 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} -960 30 0 0 {name=l323 sig_type=std_logic lab=m_ip}
+C {lab_pin.sym} -960 90 0 0 {name=l324 sig_type=std_logic lab=b_ip}
+C {lab_pin.sym} -980 60 0 0 {name=l325 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_5p73.sym} -900 60 0 0 {name=R5D L=4.0 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} -900 30 0 0 {name=l326 sig_type=std_logic lab=m_ip}
+C {lab_pin.sym} -900 90 0 0 {name=l327 sig_type=std_logic lab=b_ip}
+C {lab_pin.sym} -920 60 0 0 {name=l328 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -800 0 0 0 {name=C5A model=cap_mim_m3_1 W=6.53 L=6.53 MF=1 spiceprefix=X}
+C {lab_pin.sym} -800 -30 0 0 {name=l329 sig_type=std_logic lab=b_ip}
+C {lab_pin.sym} -800 30 0 0 {name=l330 sig_type=std_logic lab=a_qn}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -740 0 0 0 {name=C5B model=cap_mim_m3_1 W=6.53 L=6.53 MF=1 spiceprefix=X}
+C {lab_pin.sym} -740 -30 0 0 {name=l331 sig_type=std_logic lab=b_ip}
+C {lab_pin.sym} -740 30 0 0 {name=l332 sig_type=std_logic lab=a_qn}
 
-C {sky130_fd_pr/res_high_po_5p73.sym} -900 400 0 0 {name=R6 L=4.0 model=res_high_po_5p73 spiceprefix=X mult=1}
-C {lab_pin.sym} -900 370 0 0 {name=l38 sig_type=std_logic lab=a_in}
-C {lab_pin.sym} -900 430 0 0 {name=l39 sig_type=std_logic lab=b_in}
-C {lab_pin.sym} -920 400 0 0 {name=l40 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -800 400 0 0 {name=C6 model=cap_mim_m3_1 W=9.3 L=9.3 MF=1 spiceprefix=X}
-C {lab_pin.sym} -800 370 0 0 {name=l41 sig_type=std_logic lab=b_in}
-C {lab_pin.sym} -800 430 0 0 {name=l42 sig_type=std_logic lab=a_qp}
+C {sky130_fd_pr/res_high_po_5p73.sym} -960 340 0 0 {name=R6A L=4.0 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} -960 310 0 0 {name=l333 sig_type=std_logic lab=a_in}
+C {lab_pin.sym} -960 370 0 0 {name=l334 sig_type=std_logic lab=m_in}
+C {lab_pin.sym} -980 340 0 0 {name=l335 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_5p73.sym} -900 340 0 0 {name=R6B L=4.0 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} -900 310 0 0 {name=l336 sig_type=std_logic lab=a_in}
+C {lab_pin.sym} -900 370 0 0 {name=l337 sig_type=std_logic lab=m_in}
+C {lab_pin.sym} -920 340 0 0 {name=l338 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_5p73.sym} -960 460 0 0 {name=R6C L=4.0 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} -960 430 0 0 {name=l339 sig_type=std_logic lab=m_in}
+C {lab_pin.sym} -960 490 0 0 {name=l340 sig_type=std_logic lab=b_in}
+C {lab_pin.sym} -980 460 0 0 {name=l341 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_5p73.sym} -900 460 0 0 {name=R6D L=4.0 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} -900 430 0 0 {name=l342 sig_type=std_logic lab=m_in}
+C {lab_pin.sym} -900 490 0 0 {name=l343 sig_type=std_logic lab=b_in}
+C {lab_pin.sym} -920 460 0 0 {name=l344 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -800 400 0 0 {name=C6A model=cap_mim_m3_1 W=6.53 L=6.53 MF=1 spiceprefix=X}
+C {lab_pin.sym} -800 370 0 0 {name=l345 sig_type=std_logic lab=b_in}
+C {lab_pin.sym} -800 430 0 0 {name=l346 sig_type=std_logic lab=a_qp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -740 400 0 0 {name=C6B model=cap_mim_m3_1 W=6.53 L=6.53 MF=1 spiceprefix=X}
+C {lab_pin.sym} -740 370 0 0 {name=l347 sig_type=std_logic lab=b_in}
+C {lab_pin.sym} -740 430 0 0 {name=l348 sig_type=std_logic lab=a_qp}
 
-C {sky130_fd_pr/res_high_po_5p73.sym} -900 800 0 0 {name=R7 L=4.0 model=res_high_po_5p73 spiceprefix=X mult=1}
-C {lab_pin.sym} -900 770 0 0 {name=l43 sig_type=std_logic lab=a_qp}
-C {lab_pin.sym} -900 830 0 0 {name=l44 sig_type=std_logic lab=b_qp}
-C {lab_pin.sym} -920 800 0 0 {name=l45 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -800 800 0 0 {name=C7 model=cap_mim_m3_1 W=9.3 L=9.3 MF=1 spiceprefix=X}
-C {lab_pin.sym} -800 770 0 0 {name=l46 sig_type=std_logic lab=b_qp}
-C {lab_pin.sym} -800 830 0 0 {name=l47 sig_type=std_logic lab=a_ip}
+C {sky130_fd_pr/res_high_po_5p73.sym} -960 740 0 0 {name=R7A L=4.0 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} -960 710 0 0 {name=l349 sig_type=std_logic lab=a_qp}
+C {lab_pin.sym} -960 770 0 0 {name=l350 sig_type=std_logic lab=m_qp}
+C {lab_pin.sym} -980 740 0 0 {name=l351 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_5p73.sym} -900 740 0 0 {name=R7B L=4.0 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} -900 710 0 0 {name=l352 sig_type=std_logic lab=a_qp}
+C {lab_pin.sym} -900 770 0 0 {name=l353 sig_type=std_logic lab=m_qp}
+C {lab_pin.sym} -920 740 0 0 {name=l354 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_5p73.sym} -960 860 0 0 {name=R7C L=4.0 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} -960 830 0 0 {name=l355 sig_type=std_logic lab=m_qp}
+C {lab_pin.sym} -960 890 0 0 {name=l356 sig_type=std_logic lab=b_qp}
+C {lab_pin.sym} -980 860 0 0 {name=l357 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_5p73.sym} -900 860 0 0 {name=R7D L=4.0 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} -900 830 0 0 {name=l358 sig_type=std_logic lab=m_qp}
+C {lab_pin.sym} -900 890 0 0 {name=l359 sig_type=std_logic lab=b_qp}
+C {lab_pin.sym} -920 860 0 0 {name=l360 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -800 800 0 0 {name=C7A model=cap_mim_m3_1 W=6.53 L=6.53 MF=1 spiceprefix=X}
+C {lab_pin.sym} -800 770 0 0 {name=l361 sig_type=std_logic lab=b_qp}
+C {lab_pin.sym} -800 830 0 0 {name=l362 sig_type=std_logic lab=a_ip}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -740 800 0 0 {name=C7B model=cap_mim_m3_1 W=6.53 L=6.53 MF=1 spiceprefix=X}
+C {lab_pin.sym} -740 770 0 0 {name=l363 sig_type=std_logic lab=b_qp}
+C {lab_pin.sym} -740 830 0 0 {name=l364 sig_type=std_logic lab=a_ip}
 
-C {sky130_fd_pr/res_high_po_5p73.sym} -900 1200 0 0 {name=R8 L=4.0 model=res_high_po_5p73 spiceprefix=X mult=1}
-C {lab_pin.sym} -900 1170 0 0 {name=l48 sig_type=std_logic lab=a_qn}
-C {lab_pin.sym} -900 1230 0 0 {name=l49 sig_type=std_logic lab=b_qn}
-C {lab_pin.sym} -920 1200 0 0 {name=l50 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -800 1200 0 0 {name=C8 model=cap_mim_m3_1 W=9.3 L=9.3 MF=1 spiceprefix=X}
-C {lab_pin.sym} -800 1170 0 0 {name=l51 sig_type=std_logic lab=b_qn}
-C {lab_pin.sym} -800 1230 0 0 {name=l52 sig_type=std_logic lab=a_in}
+C {sky130_fd_pr/res_high_po_5p73.sym} -960 1140 0 0 {name=R8A L=4.0 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} -960 1110 0 0 {name=l365 sig_type=std_logic lab=a_qn}
+C {lab_pin.sym} -960 1170 0 0 {name=l366 sig_type=std_logic lab=m_qn}
+C {lab_pin.sym} -980 1140 0 0 {name=l367 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_5p73.sym} -900 1140 0 0 {name=R8B L=4.0 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} -900 1110 0 0 {name=l368 sig_type=std_logic lab=a_qn}
+C {lab_pin.sym} -900 1170 0 0 {name=l369 sig_type=std_logic lab=m_qn}
+C {lab_pin.sym} -920 1140 0 0 {name=l370 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_5p73.sym} -960 1260 0 0 {name=R8C L=4.0 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} -960 1230 0 0 {name=l371 sig_type=std_logic lab=m_qn}
+C {lab_pin.sym} -960 1290 0 0 {name=l372 sig_type=std_logic lab=b_qn}
+C {lab_pin.sym} -980 1260 0 0 {name=l373 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_5p73.sym} -900 1260 0 0 {name=R8D L=4.0 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} -900 1230 0 0 {name=l374 sig_type=std_logic lab=m_qn}
+C {lab_pin.sym} -900 1290 0 0 {name=l375 sig_type=std_logic lab=b_qn}
+C {lab_pin.sym} -920 1260 0 0 {name=l376 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -800 1200 0 0 {name=C8A model=cap_mim_m3_1 W=6.53 L=6.53 MF=1 spiceprefix=X}
+C {lab_pin.sym} -800 1170 0 0 {name=l377 sig_type=std_logic lab=b_qn}
+C {lab_pin.sym} -800 1230 0 0 {name=l378 sig_type=std_logic lab=a_in}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -740 1200 0 0 {name=C8B model=cap_mim_m3_1 W=6.53 L=6.53 MF=1 spiceprefix=X}
+C {lab_pin.sym} -740 1170 0 0 {name=l379 sig_type=std_logic lab=b_qn}
+C {lab_pin.sym} -740 1230 0 0 {name=l380 sig_type=std_logic lab=a_in}
 
 T {LO INPUT WIRES} -1340 -330 0 0 0.4 0.4 {}
 C {capa.sym} -1300 -240 0 0 {name=CwLOP value=10f m=1}
@@ -161,7 +233,7 @@ C {lab_pin.sym} 320 -30 0 0 {name=l76 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 280 0 0 0 {name=l77 sig_type=std_logic lab=test_b}
 C {lab_pin.sym} 320 30 0 0 {name=l78 sig_type=std_logic lab=g_ip}
 C {lab_pin.sym} 320 0 0 0 {name=l79 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 0 {name=MN1_IP W=4 L=0.15 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 0 {name=MN1_IP W=24 L=0.15 nf=12 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -169,7 +241,7 @@ C {lab_pin.sym} 420 -30 0 0 {name=l80 sig_type=std_logic lab=x1_ip}
 C {lab_pin.sym} 380 0 0 0 {name=l81 sig_type=std_logic lab=g_ip}
 C {lab_pin.sym} 420 30 0 0 {name=l82 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 0 0 0 {name=l83 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 0 0 0 {name=MP1_IP W=12 L=0.35 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 0 0 0 {name=MP1_IP W=72 L=0.35 nf=12 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -177,7 +249,7 @@ C {lab_pin.sym} 520 -30 0 0 {name=l84 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 480 0 0 0 {name=l85 sig_type=std_logic lab=g_ip}
 C {lab_pin.sym} 520 30 0 0 {name=l86 sig_type=std_logic lab=x1_ip}
 C {lab_pin.sym} 520 0 0 0 {name=l87 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 0 0 0 {name=MN2_IP W=2 L=0.15 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 0 0 0 {name=MN2_IP W=12 L=0.15 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -185,7 +257,7 @@ C {lab_pin.sym} 620 -30 0 0 {name=l88 sig_type=std_logic lab=x2_ip}
 C {lab_pin.sym} 580 0 0 0 {name=l89 sig_type=std_logic lab=x1_ip}
 C {lab_pin.sym} 620 30 0 0 {name=l90 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 0 0 0 {name=l91 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 0 0 0 {name=MP2_IP W=6 L=0.35 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 0 0 0 {name=MP2_IP W=36 L=0.35 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -255,7 +327,7 @@ C {lab_pin.sym} 320 370 0 0 {name=l123 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 280 400 0 0 {name=l124 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 320 430 0 0 {name=l125 sig_type=std_logic lab=g_in}
 C {lab_pin.sym} 320 400 0 0 {name=l126 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 400 0 0 {name=MN1_IN W=4 L=0.15 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 400 0 0 {name=MN1_IN W=24 L=0.15 nf=12 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -263,7 +335,7 @@ C {lab_pin.sym} 420 370 0 0 {name=l127 sig_type=std_logic lab=x1_in}
 C {lab_pin.sym} 380 400 0 0 {name=l128 sig_type=std_logic lab=g_in}
 C {lab_pin.sym} 420 430 0 0 {name=l129 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 400 0 0 {name=l130 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 400 0 0 {name=MP1_IN W=12 L=0.35 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 400 0 0 {name=MP1_IN W=72 L=0.35 nf=12 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -271,7 +343,7 @@ C {lab_pin.sym} 520 370 0 0 {name=l131 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 480 400 0 0 {name=l132 sig_type=std_logic lab=g_in}
 C {lab_pin.sym} 520 430 0 0 {name=l133 sig_type=std_logic lab=x1_in}
 C {lab_pin.sym} 520 400 0 0 {name=l134 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 400 0 0 {name=MN2_IN W=2 L=0.15 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 400 0 0 {name=MN2_IN W=12 L=0.15 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -279,7 +351,7 @@ C {lab_pin.sym} 620 370 0 0 {name=l135 sig_type=std_logic lab=x2_in}
 C {lab_pin.sym} 580 400 0 0 {name=l136 sig_type=std_logic lab=x1_in}
 C {lab_pin.sym} 620 430 0 0 {name=l137 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 400 0 0 {name=l138 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 400 0 0 {name=MP2_IN W=6 L=0.35 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 400 0 0 {name=MP2_IN W=36 L=0.35 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -349,7 +421,7 @@ C {lab_pin.sym} 320 770 0 0 {name=l170 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 280 800 0 0 {name=l171 sig_type=std_logic lab=test_b}
 C {lab_pin.sym} 320 830 0 0 {name=l172 sig_type=std_logic lab=g_qp}
 C {lab_pin.sym} 320 800 0 0 {name=l173 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 800 0 0 {name=MN1_QP W=4 L=0.15 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 800 0 0 {name=MN1_QP W=24 L=0.15 nf=12 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -357,7 +429,7 @@ C {lab_pin.sym} 420 770 0 0 {name=l174 sig_type=std_logic lab=x1_qp}
 C {lab_pin.sym} 380 800 0 0 {name=l175 sig_type=std_logic lab=g_qp}
 C {lab_pin.sym} 420 830 0 0 {name=l176 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 800 0 0 {name=l177 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 800 0 0 {name=MP1_QP W=12 L=0.35 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 800 0 0 {name=MP1_QP W=72 L=0.35 nf=12 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -365,7 +437,7 @@ C {lab_pin.sym} 520 770 0 0 {name=l178 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 480 800 0 0 {name=l179 sig_type=std_logic lab=g_qp}
 C {lab_pin.sym} 520 830 0 0 {name=l180 sig_type=std_logic lab=x1_qp}
 C {lab_pin.sym} 520 800 0 0 {name=l181 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 800 0 0 {name=MN2_QP W=2 L=0.15 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 800 0 0 {name=MN2_QP W=12 L=0.15 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -373,7 +445,7 @@ C {lab_pin.sym} 620 770 0 0 {name=l182 sig_type=std_logic lab=x2_qp}
 C {lab_pin.sym} 580 800 0 0 {name=l183 sig_type=std_logic lab=x1_qp}
 C {lab_pin.sym} 620 830 0 0 {name=l184 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 800 0 0 {name=l185 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 800 0 0 {name=MP2_QP W=6 L=0.35 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 800 0 0 {name=MP2_QP W=36 L=0.35 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -443,7 +515,7 @@ C {lab_pin.sym} 320 1170 0 0 {name=l217 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 280 1200 0 0 {name=l218 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 320 1230 0 0 {name=l219 sig_type=std_logic lab=g_qn}
 C {lab_pin.sym} 320 1200 0 0 {name=l220 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 1200 0 0 {name=MN1_QN W=4 L=0.15 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 1200 0 0 {name=MN1_QN W=24 L=0.15 nf=12 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -451,7 +523,7 @@ C {lab_pin.sym} 420 1170 0 0 {name=l221 sig_type=std_logic lab=x1_qn}
 C {lab_pin.sym} 380 1200 0 0 {name=l222 sig_type=std_logic lab=g_qn}
 C {lab_pin.sym} 420 1230 0 0 {name=l223 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 1200 0 0 {name=l224 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 1200 0 0 {name=MP1_QN W=12 L=0.35 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 1200 0 0 {name=MP1_QN W=72 L=0.35 nf=12 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -459,7 +531,7 @@ C {lab_pin.sym} 520 1170 0 0 {name=l225 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 480 1200 0 0 {name=l226 sig_type=std_logic lab=g_qn}
 C {lab_pin.sym} 520 1230 0 0 {name=l227 sig_type=std_logic lab=x1_qn}
 C {lab_pin.sym} 520 1200 0 0 {name=l228 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 1200 0 0 {name=MN2_QN W=2 L=0.15 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 1200 0 0 {name=MN2_QN W=12 L=0.15 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -467,7 +539,7 @@ C {lab_pin.sym} 620 1170 0 0 {name=l229 sig_type=std_logic lab=x2_qn}
 C {lab_pin.sym} 580 1200 0 0 {name=l230 sig_type=std_logic lab=x1_qn}
 C {lab_pin.sym} 620 1230 0 0 {name=l231 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 1200 0 0 {name=l232 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 1200 0 0 {name=MP2_QN W=6 L=0.35 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 1200 0 0 {name=MP2_QN W=36 L=0.35 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
