@@ -3,8 +3,10 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := balun mixer lo_quadrature vga bias
 NETLISTS := $(CELLS:%=build/sch/%.spice)
 CONFIG := signoff/downconverter.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CROSSINGS := ss_cold_lowrc,ff_hot_lowv_lowrc,ff_hot_lowv_highrc,ff_cold_highrc,ss_hot_highv_lowrc
 
-.PHONY: all netlists channel test pytest signoff review-stuck-hold review-noise-injection clean
+.PHONY: all netlists channel test pytest signoff crossings review-stuck-hold review-noise-injection clean
 
 all: netlists
 
@@ -22,12 +24,22 @@ channel: netlists
 pytest:
 	python3 -m pytest -q
 
+# every configuration runs, and the target fails if any of them failed
 signoff: netlists
-	signoff run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: netlists pytest signoff
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+
+# Each block's shortest benches at the crossings that the specification's ranges allow, outside CI.
+# Both runs go through even when the first has a failing row.
+crossings: netlists
+	@status=0; \
+	signoff sim benches/crossings.toml conversion bandwidth gain_steps quadrature startup test_mode \
+	    --corner $(CROSSINGS) --samples 0 --out build/crossings/nominal || status=1; \
+	signoff sim benches/crossings.toml quadrature --corner ss_cold_lowrc --out build/crossings/mismatch || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build
