@@ -1,21 +1,21 @@
 downconverter: conversion gain, image rejection and power at the highest gain state
-* IF at LO + 20 MHz, -40 dBm available from 50 ohm.
-* TEST is held for the operating point and released at t = 0. The baseband settles within
+* Two transients, the IF at LO + 20 MHz and then at LO - 20 MHz, -40 dBm available from 50 ohm.
+* TEST is held for each operating point and released at t = 0. The baseband settles within
 * 60 ns (run once with the window doubled, see the design review notes); two 20 MHz periods follow.
 
 .include $ROOT/spice/downconverter.spice
 .include $ROOT/benches/channel.inc
 
-.param flo=2.45e9 fif=20e6 prf_dbm=-40
+.param flo=2.45e9 fif=20e6 prf_dbm=-40 side=1
 .param emf={sqrt(8*50*1e-3*pwr(10, prf_dbm/10))}
 .param settle=60n window=100n
+.csparam flo={flo}
 .csparam fif={fif}
-.csparam emf={emf}
 .csparam settle={settle}
 .csparam tstop={settle+window}
 
 * RF SOURCE, DC BLOCKED
-Vrf rf_src 0 sin(0 {emf} {flo+fif})
+Vrf rf_src 0 sin(0 {emf} {flo+side*fif})
 Rrf rf_src rf_x 50
 Crf rf_x rf_in 10n
 
@@ -29,15 +29,31 @@ Rtest test_src test 500
 
 .control
 set num_threads=1
-save v(i_p) v(i_n) v(q_p) v(q_n) v(vdd) i(vdd)
+set wr_singlescale
+set wr_vecnames
+print flo fif settle > conversion.par
+
+* IF ABOVE THE LO
+save v(rf_in) v(i_p) v(i_n) v(q_p) v(q_n) v(vdd) i(vdd)
 tran 10p $&tstop 0 20p
-linearize v(i_p) v(i_n) v(q_p) v(q_n) v(vdd) i(vdd)
+linearize v(rf_in) v(i_p) v(i_n) v(q_p) v(q_n) v(vdd) i(vdd)
+let vrf = v(rf_in)
 let vi = v(i_p) - v(i_n)
 let vq = v(q_p) - v(q_n)
 let pdd = -v(vdd) * i(vdd)
-set wr_singlescale
-set wr_vecnames
-wrdata conversion.txt vi vq pdd
-print fif emf settle > conversion.par
+wrdata conversion_upper.txt vrf vi vq pdd
+destroy all
+
+* IF BELOW THE LO
+alterparam side = -1
+reset
+save v(rf_in) v(i_p) v(i_n) v(q_p) v(q_n) v(vdd) i(vdd)
+tran 10p $&tstop 0 20p
+linearize v(rf_in) v(i_p) v(i_n) v(q_p) v(q_n) v(vdd) i(vdd)
+let vrf = v(rf_in)
+let vi = v(i_p) - v(i_n)
+let vq = v(q_p) - v(q_n)
+let pdd = -v(vdd) * i(vdd)
+wrdata conversion_lower.txt vrf vi vq pdd
 .endc
 .end

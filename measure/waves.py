@@ -82,6 +82,11 @@ def tone(t, y, freq, start=None):
     return tones(t, y, [freq], start)[0]
 
 
+def rf_amplitude(t, y, frf, flo, start=None):
+    """Peak amplitude of the tone at frf, fitted together with the LO leakage at 1, 2 and 4 times flo."""
+    return float(abs(tones(t, y, [frf, flo, 2 * flo, 4 * flo], start)[0]))
+
+
 def db(ratio):
     return 20 * math.log10(ratio)
 
