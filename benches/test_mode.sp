@@ -3,6 +3,8 @@ downconverter: test-mode gain steps against RF-mode gain steps
 * the gain code stepped 3, 2, 1, 0. Each state is read over one 20 MHz period after 10 ns of settling
 * (60 ns for the first, while the coupling networks settle).
 * Test mode: TEST held, LO sources off, AC at 1 MHz in each state, as the production tester reads it.
+* Gains are taken over the tone at RF_IN in both modes. Each test-mode state also gets an operating
+* point for the output offsets and the held switch-gate levels.
 
 .include $ROOT/spice/downconverter.spice
 .include $ROOT/benches/channel.inc
@@ -10,6 +12,7 @@ downconverter: test-mode gain steps against RF-mode gain steps
 .param flo=2.45e9 fif=20e6 prf_dbm=-40
 .param emf={sqrt(8*50*1e-3*pwr(10, prf_dbm/10))}
 .param t3=110n t2=170n t1=230n t0=290n
+.csparam flo={flo}
 .csparam fif={fif}
 .csparam t3={t3}
 .csparam t2={t2}
@@ -34,26 +37,41 @@ Rtest test_src test 500
 
 .control
 set num_threads=1
-save v(i_p) v(i_n) v(q_p) v(q_n)
-tran 10p $&t0 0 20p
-linearize v(i_p) v(i_n) v(q_p) v(q_n)
-let vi = v(i_p) - v(i_n)
-let vq = v(q_p) - v(q_n)
 set wr_singlescale
 set wr_vecnames
-wrdata test_mode_rf.txt vi vq
-print fif t3 t2 t1 t0 > test_mode.par
+print flo fif t3 t2 t1 t0 supply > test_mode.par
 
+* RF MODE
+save v(rf_in) v(i_p) v(i_n) v(q_p) v(q_n) v(xdut.loi_p) v(xdut.loi_n) v(xdut.loq_p) v(xdut.loq_n)
+tran 10p $&t0 0 20p
+linearize v(rf_in) v(i_p) v(i_n) v(q_p) v(q_n)
+let vrf = v(rf_in)
+let vi = v(i_p) - v(i_n)
+let vq = v(q_p) - v(q_n)
+wrdata test_mode_rf.txt vrf vi vq
+destroy all
+
+* TEST MODE
 echo "state gi_db gq_db" > test_mode_ac.txt
+echo "state offset_i offset_q loi_p loi_n loq_p loq_n" > test_mode_op.txt
 foreach code 0 1 2 3
   let g1 = supply * ($code gt 1)
   let g0 = supply * ($code - 2 * ($code gt 1))
   alter vg1 dc = $&g1
   alter vg0 dc = $&g0
+  op
+  let offset_i = v(i_p) - v(i_n)
+  let offset_q = v(q_p) - v(q_n)
+  let loi_p = v(xdut.loi_p)
+  let loi_n = v(xdut.loi_n)
+  let loq_p = v(xdut.loq_p)
+  let loq_n = v(xdut.loq_n)
+  echo "$code $&offset_i $&offset_q $&loi_p $&loi_n $&loq_p $&loq_n" >> test_mode_op.txt
   ac lin 1 1e6 1e6
-  let gi = db(v(i_p) - v(i_n))
-  let gq = db(v(q_p) - v(q_n))
+  let gi = db((v(i_p) - v(i_n)) / v(rf_in))
+  let gq = db((v(q_p) - v(q_n)) / v(rf_in))
   echo "$code $&gi $&gq" >> test_mode_ac.txt
+  destroy all
 end
 .endc
 .end

@@ -1,21 +1,44 @@
-"""Test-mode gain steps against RF-mode gain steps."""
+"""Test-mode gain steps against RF-mode gain steps, test-mode gain, held gates and output offsets."""
 
 import sys
 
 import numpy as np
 
 from measure.gain_steps import gains_by_state
-from measure.waves import MeasureError, column, db, param, read_params, read_table, report, run_dir, tone
+from measure.waves import (MeasureError, column, db, param, read_params, read_table, report, rf_amplitude,
+                           run_dir, tone)
+
+PATHS = ("i", "q")
+GATES = {"loi_p": "high", "loq_p": "high", "loi_n": "low", "loq_n": "low"}
+
+
+def state_windows(t, stops, period):
+    """Sample masks of the last whole period before each state's stop time, states 0 to 3."""
+    windows = []
+    for stop in stops:
+        if stop - period < t[0] - 1e-15 or stop > t[-1] + 1e-15:
+            raise MeasureError(f"state window ending at {stop:g} s lies outside the record")
+        windows.append(t <= stop + 1e-15)
+    return windows
 
 
 def state_amplitudes(t, y, fif, stops):
     """Baseband amplitude over the last whole period before each state's stop time, states 0 to 3."""
-    amplitudes = []
-    for state in range(4):
-        stop = stops[state]
-        keep = t <= stop + 1e-15
-        amplitudes.append(abs(tone(t[keep], y[keep], fif, stop - 1 / fif)))
-    return np.array(amplitudes)
+    return np.array([abs(tone(t[keep], y[keep], fif, stop - 1 / fif))
+                     for keep, stop in zip(state_windows(t, stops, 1 / fif), stops)])
+
+
+def state_pin_amplitudes(t, vrf, frf, flo, fif, stops):
+    return np.array([rf_amplitude(t[keep], vrf[keep], frf, flo, stop - 1 / fif)
+                     for keep, stop in zip(state_windows(t, stops, 1 / fif), stops)])
+
+
+def state_offset(t, y, stop, period):
+    """Mean over the whole period that ends at the state's stop time."""
+    keep = (t >= stop - period - 1e-15) & (t < stop - 1e-15)
+    if np.count_nonzero(keep) < 4:
+        raise MeasureError(f"too few samples before {stop:g} s for an offset")
+    return float(np.mean(y[keep]))
 
 
 def largest_step_error(rf_gains_db, test_gains_db):
@@ -27,20 +50,63 @@ def largest_step_error(rf_gains_db, test_gains_db):
     return float(np.max(np.abs(test_steps - rf_steps)))
 
 
-def main():
-    folder = run_dir()
-    values = read_params(folder / "test_mode.par")
+def hold_level_pct(levels, supply):
+    """Worst held switch gate over every state, as its distance from the opposite rail in percent of the supply."""
+    if supply <= 0:
+        raise MeasureError(f"supply {supply:g} V is not positive")
+    worst = 100.0
+    for gate, rail in GATES.items():
+        level = np.asarray(column(levels, gate), dtype=float)
+        reach = level if rail == "high" else supply - level
+        worst = min(worst, 100 * float(np.min(reach)) / supply)
+    return worst
+
+
+def rf_mode(table, values):
+    """Gain over the tone at RF_IN of each state (rows 0 to 3, columns I and Q) and the state-3 offsets."""
+    flo = param(values, "flo")
     fif = param(values, "fif")
     stops = [param(values, f"t{state}") for state in range(4)]
-    rf = read_table(folder / "test_mode_rf.txt")
-    t = column(rf, "time")
-    rf_gains = np.column_stack(
-        [[db(a) for a in state_amplitudes(t, column(rf, name), fif, stops)] for name in ("vi", "vq")]
-    )
-    ac = read_table(folder / "test_mode_ac.txt")
-    test_gains = np.column_stack([gains_by_state({"state": ac["state"], "gain_db": column(ac, name)})
-                                  for name in ("gi_db", "gq_db")])
-    report("step_error_db", largest_step_error(rf_gains, test_gains))
+    t = column(table, "time")
+    pins = state_pin_amplitudes(t, column(table, "vrf"), flo + fif, flo, fif, stops)
+    if np.min(pins) <= 0:
+        raise MeasureError("no tone at RF_IN")
+    gains = np.column_stack(
+        [[db(a) for a in state_amplitudes(t, column(table, "v" + path), fif, stops) / pins] for path in PATHS])
+    offsets = {path: state_offset(t, column(table, "v" + path), stops[3], 1 / fif) for path in PATHS}
+    return gains, offsets
+
+
+def test_mode(ac, op):
+    """Gain over RF_IN of each state (rows 0 to 3, columns I and Q) and the state-3 offsets."""
+    gains = np.column_stack([gains_by_state({"state": column(ac, "state"), "gain_db": column(ac, f"g{path}_db")})
+                             for path in PATHS])
+    states = list(column(op, "state"))
+    if sorted(states) != [0, 1, 2, 3]:
+        raise MeasureError(f"operating points of states {states}, not 0 to 3")
+    row = states.index(3)
+    offsets = {path: float(column(op, "offset_" + path)[row]) for path in PATHS}
+    return gains, offsets
+
+
+def figures(rf, values, ac, op):
+    rf_gains, rf_offsets = rf_mode(rf, values)
+    test_gains, test_offsets = test_mode(ac, op)
+    result = [("step_error_db", largest_step_error(rf_gains, test_gains))]
+    result += [("gain_offset_db", float(test_gains[3, k] - rf_gains[3, k])) for k in range(len(PATHS))]
+    result.append(("hold_level_pct", hold_level_pct(op, param(values, "supply"))))
+    for path in PATHS:
+        result.append((f"offset_{path}_rf_mv", 1e3 * rf_offsets[path]))
+        result.append((f"offset_{path}_test_mv", 1e3 * test_offsets[path]))
+    return result
+
+
+def main():
+    folder = run_dir()
+    result = figures(read_table(folder / "test_mode_rf.txt"), read_params(folder / "test_mode.par"),
+                     read_table(folder / "test_mode_ac.txt"), read_table(folder / "test_mode_op.txt"))
+    for name, value in result:
+        report(name, value)
 
 
 if __name__ == "__main__":

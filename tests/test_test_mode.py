@@ -1,13 +1,52 @@
 import numpy as np
 import pytest
 
-from measure.test_mode import largest_step_error, state_amplitudes
+from measure.test_mode import figures, hold_level_pct, largest_step_error, main, state_amplitudes
 from measure.waves import MeasureError
-from tests.cases.signals import times
+from tests.cases.signals import times, write_params, write_table
 
 RF = np.array([[-13.5, -13.4], [-8.0, -8.0], [-2.5, -2.6], [3.0, 3.0]])
+FLO = 2.45e9
+FIF = 20e6
+STOPS = [290e-9, 230e-9, 170e-9, 110e-9]
+VALUES = {"flo": FLO, "fif": FIF, "t3": 110e-9, "t2": 170e-9, "t1": 230e-9, "t0": 290e-9, "supply": 1.8}
+RF_GAINS = [0.05, 0.1, 0.2, 0.4]  # over the pin, states 0 to 3
+TEST_GAINS_DB = [-24.0, -18.0, -12.0, -6.0]
 
 
+def rf_record(pin=3e-3, offsets=(0.002, -0.004), q_scale=1.0):
+    t = times(290e-9)
+    gain = np.select([t <= 110e-9, t <= 170e-9, t <= 230e-9], RF_GAINS[::-1][:3], RF_GAINS[0])
+    vrf = 0.37 + pin * np.cos(2 * np.pi * (FLO + FIF) * t) + 2e-4 * np.cos(2 * np.pi * 4 * FLO * t)
+    state3 = np.where(t <= 110e-9, 1.0, 0.5)
+    vi = offsets[0] * state3 + gain * pin * np.cos(2 * np.pi * FIF * t + 0.3)
+    vq = offsets[1] * state3 + q_scale * gain * pin * np.sin(2 * np.pi * FIF * t + 0.3)
+    return {"time": t, "vrf": vrf, "vi": vi, "vq": vq}
+
+
+def ac_table(shift_db=(0.0, 0.0)):
+    states = np.array([3.0, 0.0, 2.0, 1.0])
+    gi = np.array([TEST_GAINS_DB[int(s)] for s in states]) + shift_db[0]
+    gq = np.array([TEST_GAINS_DB[int(s)] for s in states]) + shift_db[1]
+    return {"state": states, "gi_db": gi, "gq_db": gq}
+
+
+def op_table(high=1.8, low=0.0, offsets=(0.011, -0.023)):
+    states = np.array([0.0, 1.0, 2.0, 3.0])
+    four = np.ones(4)
+    return {"state": states, "offset_i": 0.5 * offsets[0] * four + 0.5 * offsets[0] * (states == 3),
+            "offset_q": 0.5 * offsets[1] * four + 0.5 * offsets[1] * (states == 3),
+            "loi_p": high * four, "loi_n": low * four, "loq_p": 1.8 * four, "loq_n": 0.0 * four}
+
+
+def named(result):
+    values = {}
+    for name, value in result:
+        values.setdefault(name, []).append(value)
+    return values
+
+
+# STEPS
 @pytest.mark.parametrize("path", [0, 1])
 def test_error_found_in_either_path(path):
     test = RF.copy()
@@ -27,7 +66,109 @@ def test_three_states_fail():
 
 def test_each_state_read_in_its_own_window():
     t = times(290e-9)
-    stops = [290e-9, 230e-9, 170e-9, 110e-9]
     amplitude = np.select([t <= 110e-9, t <= 170e-9, t <= 230e-9], [0.4, 0.2, 0.1], 0.05)
     y = 1.2 + amplitude * np.cos(2 * np.pi * 20e6 * t)
-    assert state_amplitudes(t, y, 20e6, stops) == pytest.approx([0.05, 0.1, 0.2, 0.4], rel=1e-3)
+    assert state_amplitudes(t, y, 20e6, STOPS) == pytest.approx([0.05, 0.1, 0.2, 0.4], rel=1e-3)
+
+
+def test_known_record_gives_known_figures():
+    values = named(figures(rf_record(), VALUES, ac_table(), op_table()))
+    assert values["step_error_db"][0] == pytest.approx(abs(6.0 - 20 * np.log10(2)), abs=0.01)
+    assert values["gain_offset_db"] == pytest.approx([-6.0 - 20 * np.log10(0.4)] * 2, abs=0.01)
+    assert values["offset_i_rf_mv"][0] == pytest.approx(2.0, abs=0.01)
+    assert values["offset_q_rf_mv"][0] == pytest.approx(-4.0, abs=0.01)
+    assert values["offset_i_test_mv"][0] == pytest.approx(11.0, abs=1e-9)
+    assert values["offset_q_test_mv"][0] == pytest.approx(-23.0, abs=1e-9)
+    assert values["hold_level_pct"][0] == pytest.approx(100.0, abs=1e-9)
+
+
+# TEST-MODE GAIN AGAINST RF-MODE GAIN
+def test_gain_offset_is_taken_over_the_pin():
+    low_pin = named(figures(rf_record(pin=1.5e-3), VALUES, ac_table(), op_table()))
+    assert low_pin["gain_offset_db"] == pytest.approx([-6.0 - 20 * np.log10(0.4)] * 2, abs=0.01)
+
+
+@pytest.mark.parametrize("path", [0, 1])
+def test_weak_test_mode_gain_shows_in_its_own_path(path):
+    shift = [0.0, 0.0]
+    shift[path] = -20.0
+    offsets = named(figures(rf_record(), VALUES, ac_table(tuple(shift)), op_table()))["gain_offset_db"]
+    assert offsets[path] - offsets[1 - path] == pytest.approx(-20.0, abs=0.01)
+
+
+def test_weak_rf_mode_q_path_raises_its_offset():
+    offsets = named(figures(rf_record(q_scale=0.5), VALUES, ac_table(), op_table()))["gain_offset_db"]
+    assert offsets[1] - offsets[0] == pytest.approx(20 * np.log10(2), abs=0.01)
+
+
+# HELD GATES
+def test_hold_level_of_a_sagging_high_gate():
+    assert hold_level_pct(op_table(high=1.35), 1.8) == pytest.approx(75.0, abs=1e-9)
+
+
+def test_hold_level_of_a_raised_low_gate():
+    assert hold_level_pct(op_table(low=0.27), 1.8) == pytest.approx(85.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("high, low, expected", [(1.62, 0.09, 90.0), (1.71, 0.36, 80.0)])
+def test_hold_level_takes_the_worse_gate_in_either_order(high, low, expected):
+    assert hold_level_pct(op_table(high=high, low=low), 1.8) == pytest.approx(expected, abs=1e-9)
+
+
+def test_hold_level_takes_the_worst_state():
+    op = op_table()
+    op["loq_p"] = np.array([1.8, 1.5, 1.8, 1.8])
+    assert hold_level_pct(op, 1.8) == pytest.approx(100 * 1.5 / 1.8, abs=1e-9)
+
+
+def test_hold_level_is_relative_to_the_supply():
+    assert hold_level_pct(op_table(high=1.458), 1.62) == pytest.approx(90.0, abs=1e-9)
+
+
+# BAD INPUT
+def test_missing_gate_fails():
+    op = op_table()
+    del op["loq_n"]
+    with pytest.raises(MeasureError):
+        hold_level_pct(op, 1.8)
+
+
+def test_missing_operating_point_fails():
+    op = {name: column[1:] for name, column in op_table().items()}
+    with pytest.raises(MeasureError):
+        figures(rf_record(), VALUES, ac_table(), op)
+
+
+def test_missing_pin_column_fails():
+    rf = rf_record()
+    del rf["vrf"]
+    with pytest.raises(MeasureError):
+        figures(rf, VALUES, ac_table(), op_table())
+
+
+def test_short_record_fails():
+    rf = {name: column[: len(column) // 2] for name, column in rf_record().items()}
+    with pytest.raises(MeasureError):
+        figures(rf, VALUES, ac_table(), op_table())
+
+
+def test_main_reads_the_bench_files(tmp_path, monkeypatch, capsys):
+    write_table(tmp_path / "test_mode_rf.txt", rf_record())
+    write_table(tmp_path / "test_mode_ac.txt", ac_table())
+    write_table(tmp_path / "test_mode_op.txt", op_table(high=1.35))
+    write_params(tmp_path / "test_mode.par", VALUES)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    main()
+    printed = [line.split(" = ") for line in capsys.readouterr().out.splitlines()]
+    assert [name for name, _ in printed].count("gain_offset_db") == 2
+    assert float(dict(printed)["hold_level_pct"]) == pytest.approx(75.0, abs=1e-3)
+
+
+def test_main_fails_on_a_garbled_parameter_file(tmp_path, monkeypatch):
+    write_table(tmp_path / "test_mode_rf.txt", rf_record())
+    write_table(tmp_path / "test_mode_ac.txt", ac_table())
+    write_table(tmp_path / "test_mode_op.txt", op_table())
+    (tmp_path / "test_mode.par").write_text("flo = 2.45e9\nfif 2e7\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasureError):
+        main()
