@@ -4,7 +4,7 @@ CELLS := balun mixer lo_quadrature vga bias
 NETLISTS := $(CELLS:%=build/sch/%.spice)
 CONFIG := signoff/downconverter.toml
 
-.PHONY: all netlists channel test pytest signoff review-stuck-hold clean
+.PHONY: all netlists channel test pytest signoff review-stuck-hold review-weak-hold clean
 
 all: netlists
 
@@ -39,3 +39,11 @@ review-stuck-hold:
 	git ls-files | tar -cf - -T - | tar -xf - -C build/review/stuck_hold
 	cd build/review/stuck_hold && patch -p1 < tests/faults/stuck_hold.patch && $(MAKE) netlists && \
 	    signoff sim $(CONFIG) startup --corner tt
+
+# Design review R13: the test-mode bench on a copy whose I- hold is too weak to pull its switch gate
+# to the rail. The test_mode_hold row must fail there, so signoff sim exits non-zero.
+review-weak-hold:
+	rm -rf build/review/weak_hold && mkdir -p build/review/weak_hold
+	git ls-files | tar -cf - -T - | tar -xf - -C build/review/weak_hold
+	cd build/review/weak_hold && patch -p1 < tests/faults/weak_hold.patch && $(MAKE) netlists && \
+	    signoff sim $(CONFIG) test_mode --corner tt --samples 0
