@@ -9,6 +9,7 @@ from measure.waves import (MeasureError, column, db, param, read_params, read_ta
                            run_dir, tone)
 
 PATHS = ("i", "q")
+PIN_FLOOR = 1e-6  # V, below this the RF source is not connected
 GATES = {"loi_p": "high", "loq_p": "high", "loi_n": "low", "loq_n": "low"}
 
 
@@ -69,7 +70,7 @@ def rf_mode(table, values):
     stops = [param(values, f"t{state}") for state in range(4)]
     t = column(table, "time")
     pins = state_pin_amplitudes(t, column(table, "vrf"), flo + fif, flo, fif, stops)
-    if np.min(pins) <= 0:
+    if np.min(pins) < PIN_FLOOR:
         raise MeasureError("no tone at RF_IN")
     gains = np.column_stack(
         [[db(a) for a in state_amplitudes(t, column(table, "v" + path), fif, stops) / pins] for path in PATHS])

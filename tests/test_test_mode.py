@@ -146,6 +146,13 @@ def test_missing_pin_column_fails():
         figures(rf, VALUES, ac_table(), op_table())
 
 
+def test_silent_pin_fails():
+    rf = rf_record()
+    rf["vrf"] = np.full_like(rf["time"], 0.37)
+    with pytest.raises(MeasureError):
+        figures(rf, VALUES, ac_table(), op_table())
+
+
 def test_short_record_fails():
     rf = {name: column[: len(column) // 2] for name, column in rf_record().items()}
     with pytest.raises(MeasureError):
