@@ -1,7 +1,9 @@
 downconverter: conversion gain, image rejection and power at the highest gain state
 * Two transients, the IF at LO + 20 MHz and then at LO - 20 MHz, -40 dBm available from 50 ohm.
-* TEST is held for each operating point and released at t = 0. The baseband settles within
-* 60 ns (run once with the window doubled, see the design review notes); two 20 MHz periods follow.
+* TEST is held for each operating point and released at t = 0, and two 20 MHz periods are read after
+* 60 ns of settling. Rerun at tt with 120 ns (schematic), the gain moved 0.02 dB and the image
+* rejection of mismatch sample 2 moved 0.03 dB (20.06 to 20.03 dB). The nominal 46 dB moved 2.6 dB,
+* because there the image is only 0.5% of the wanted output.
 
 .include $ROOT/spice/downconverter.spice
 .include $ROOT/benches/channel.inc

@@ -1,4 +1,4 @@
-downconverter: test-mode gain steps against RF-mode gain steps
+downconverter: test-mode gain and gain steps against RF mode
 * RF mode: one transient with the LO running, IF at LO + 20 MHz at -40 dBm, TEST released at t = 0 and
 * the gain code stepped 3, 2, 1, 0. Each state is read over one 20 MHz period after 10 ns of settling
 * (60 ns for the first, while the coupling networks settle).
