@@ -6,7 +6,7 @@ CONFIG := signoff/downconverter.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS := ss_cold_lowrc,ff_hot_lowv_lowrc,ff_hot_lowv_highrc,ff_cold_highrc,ss_hot_highv_lowrc
 
-.PHONY: all netlists channel test pytest signoff crossings review-stuck-hold review-noise-injection clean
+.PHONY: all netlists channel test pytest signoff crossings review-stuck-hold review-weak-hold review-noise-injection clean
 
 all: netlists
 
@@ -56,3 +56,11 @@ review-stuck-hold:
 # static and with it switching. It prints how much the switching mixer rejects the tone (rejection_db).
 review-noise-injection: netlists
 	signoff sim benches/review.toml noise_injection --corner tt --out build/review/noise_injection
+
+# Design review R13: the test-mode bench on a copy whose I- hold is too weak to pull its switch gate
+# to the rail. The test_mode_hold row must fail there, so signoff sim exits non-zero.
+review-weak-hold:
+	rm -rf build/review/weak_hold && mkdir -p build/review/weak_hold
+	git ls-files | tar -cf - -T - | tar -xf - -C build/review/weak_hold
+	cd build/review/weak_hold && patch -p1 < tests/faults/weak_hold.patch && $(MAKE) netlists && \
+	    signoff sim $(CONFIG) test_mode --corner tt --samples 0
