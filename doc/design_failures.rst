@@ -62,3 +62,19 @@ mixers the pole was at 11 GHz. Each mixer now has a 4 um x 4 um MIM from each RF
 node, a copy of Cgd that cancels the Miller current. The pole is back at 5.3 to 6.8 GHz and the tilt at 0.23
 to 0.29 dB over the five corners. A 5 um copy over-neutralized the node and made the tilt negative, so the
 copy is kept a little under Cgd.
+
+Phase error under mismatch at the cold low-passive crossing
+-----------------------------------------------------------
+With the first-cut chains (MN1 W=4, MP1 W=12 L=0.35, MN2 W=2, MP2 W=6 L=0.35) the worst of 20 samples at
+2.40 GHz reached 2.67 degrees at ss, 1.62 V, -40 C with low passives, and 1.61 degrees at tt, against a
+plan of 2 and 1.5 degrees before layout. One-off runs of the quadrature deck at that crossing, with the
+kit's mismatch switched on for one device family at a time (12 samples each), put 0.92 degrees sigma on
+the lvt nMOS of the first two stages, 0.23 on their lvt pMOS and under 0.2 on each other family. The
+self-bias loop removes the first stage's own trip-point offset but not the difference between the first
+stage's output level and the second stage's trip point. Scaling both stages by 2, 4, 6 and 8 in width
+gave a worst of 20 samples at 2.40 GHz of 2.82, 2.03, 1.59 and 1.37 degrees; doubling the channel lengths instead slowed the
+chain until the nominal error reached 26 degrees, and a larger coupling capacitor made it worse. The first
+two stages are now six times wider, and the filter's stage-2 resistors and all of its capacitors are split
+into matched units for the common-centroid layout. ``quadrature`` with 20 samples then gave 0.50 degrees
+worst at tt and 1.31 degrees at the crossing, the LO block's current rose from 4.4 to 11.9 mA at tt and
+the channel's power from 75.0 to 88.6 mW (``conversion`` at tt).
