@@ -5,7 +5,7 @@ downconverter: baseband gain range and steps, mixer with a static LO into the VG
 
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
-Ibm 0 ib_mix 100u
+Ibm 0 ib_mix 400u
 Ibv 0 ib_vga 100u
 
 * RF DRIVE, 150 OHM PER SIDE AT THE BALUN'S OUTPUT LEVEL

@@ -17,8 +17,8 @@ VFREQ lo_ghz 0 {flo/1e9}
 XDUT lo_p lo_n test loi_p loi_n loq_p loq_n vdd 0 lo_quadrature
 XMIXI rf_p rf_n loi_p loi_n mix_i_p mix_i_n ibias_i vdd_mix 0 mixer
 XMIXQ rf_p rf_n loq_p loq_n mix_q_p mix_q_n ibias_q vdd_mix 0 mixer
-IBI vdd_mix ibias_i 100u
-IBQ vdd_mix ibias_q 100u
+IBI vdd_mix ibias_i 400u
+IBQ vdd_mix ibias_q 400u
 * RF inputs at the balun's output level and impedance
 VRF rf_dc 0 {vdd-0.38}
 RRFP rf_dc rf_p 150

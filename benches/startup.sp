@@ -16,8 +16,8 @@ VFREQ lo_ghz 0 2.45
 XDUT lo_p lo_n test loi_p loi_n loq_p loq_n vdd 0 lo_quadrature
 XMIXI rf_p rf_n loi_p loi_n mix_i_p mix_i_n ibias_i vdd 0 mixer
 XMIXQ rf_p rf_n loq_p loq_n mix_q_p mix_q_n ibias_q vdd 0 mixer
-IBI vdd ibias_i PWL(0 0 10n 100u)
-IBQ vdd ibias_q PWL(0 0 10n 100u)
+IBI vdd ibias_i PWL(0 0 10n 400u)
+IBQ vdd ibias_q PWL(0 0 10n 400u)
 VRF rf_dc 0 0.9
 RRFP rf_dc rf_p 50
 RRFN rf_dc rf_n 50

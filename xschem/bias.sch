@@ -9,7 +9,7 @@ T {REFERENCE} -40 -100 0 0 0.4 0.4 {}
 T {PMOS DISTRIBUTION} 160 -330 0 0 0.4 0.4 {}
 T {WIRE LOADS} 440 -20 0 0 0.4 0.4 {}
 T {long for matching and output resistance} 240 -290 0 0 0.25 0.25 {}
-T {Vsd down to 0.35 V at 100 uA} 240 -270 0 0 0.25 0.25 {}
+T {Vsd down to 0.35 V at 100 uA. The mixer outputs are four units, 0.4 mA each.} 240 -270 0 0 0.25 0.25 {}
 T {The pMOS are lvt so that pbias sits near the input diode voltage. The nMOS pair then sees nearly equal Vds at 1.62 V, which a regular pMOS diode (1.3 V Vsg cold) does not allow.} 160 -420 0 0 0.25 0.25 {}
 T {unit copy of the input diode, L=4 against DIBL} 240 40 0 0 0.25 0.25 {}
 T {wire estimate} 440 160 0 0 0.25 0.25 {}
@@ -95,8 +95,8 @@ C {devices/lab_pin.sym} 420 -170 0 0 {name=l15 sig_type=std_logic lab=IB_BAL}
 C {devices/lab_pin.sym} 420 -200 0 0 {name=l16 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 550 -200 0 0 {name=MPMIXI
 L=3
-W=240
-nf=24
+W=960
+nf=96
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -113,8 +113,8 @@ C {devices/lab_pin.sym} 570 -170 0 0 {name=l19 sig_type=std_logic lab=IB_MIXI}
 C {devices/lab_pin.sym} 570 -200 0 0 {name=l20 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -200 0 0 {name=MPMIXQ
 L=3
-W=240
-nf=24
+W=960
+nf=96
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

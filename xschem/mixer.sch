@@ -159,7 +159,7 @@ C {lab_pin.sym} 220 570 0 1 {name=l31 lab=tail_n}
 C {lab_pin.sym} 180 600 0 0 {name=l32 lab=rf_gate_n}
 C {lab_pin.sym} 220 630 0 1 {name=l33 lab=VSS}
 C {lab_pin.sym} 220 600 0 1 {name=l34 lab=VSS}
-T {x18 of the replica, 1.7 mA each.
+T {x4.4 of the replica, 1.7 mA each.
 Wider pulls the balun pole further down through Miller.} -60 650 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 600 0 0 {name=Ccouple_p model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
@@ -198,8 +198,8 @@ T {cross-coupled copies of Cgd cancel the RF pair's Miller load} 760 650 0 0 0.2
 T {BIAS AND BLEED} -40 780 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=Mref
 L=0.15
-W=2.7
-nf=1
+W=10.8
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -214,12 +214,12 @@ C {lab_pin.sym} 20 870 0 1 {name=l45 lab=IBIAS}
 C {lab_pin.sym} -20 900 0 0 {name=l46 lab=IBIAS}
 C {lab_pin.sym} 20 930 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 20 900 0 1 {name=l48 lab=VSS}
-T {W/18 of the RF devices} -60 950 0 0 0.2 0.2 {}
+T {W/4.4 of the RF devices at 0.4 mA. The I/Q gain balance rests on this replica, because the switch current is the RF current less the bleed.} -60 950 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 200 900 0 0 {name=Mpull
 L=0.15
-W=2.7
-nf=1
+W=10.8
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -237,8 +237,8 @@ C {lab_pin.sym} 220 900 0 1 {name=l52 lab=VSS}
 
 C {sky130_fd_pr/pfet_01v8.sym} 400 900 0 0 {name=Mpdiode
 L=0.25
-W=10
-nf=2
+W=40
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
