@@ -78,3 +78,15 @@ two stages are now six times wider, and the filter's stage-2 resistors and all o
 into matched units for the common-centroid layout. ``quadrature`` with 20 samples then gave 0.50 degrees
 worst at tt and 1.31 degrees at the crossing, the LO block's current rose from 4.4 to 11.9 mA at tt and
 the channel's power from 75.0 to 88.6 mW (``conversion`` at tt).
+
+I/Q gain balance set by the mixer's bias replica
+------------------------------------------------
+The first 20-sample ``conversion`` run at tt met the image rejection row by 0.7 dB: its worst sample read
+20.7 dB, with the Q path 1.55 dB below I and 2.7 degrees behind it at baseband. Reruns of that sample with
+the mismatch of one block, then one group of mixer devices, switched off pinned it on the mixer's bias
+replica (Mref, W=2.7). The switch current is the RF pair's current less the bleed, 0.59 of 1.7 mA, so a
+small error in the replica's current moves the switch current, the load drop and the conversion gain three
+times as much. Enlarging only the bleed reference (Mpull, Mpdiode) left 1.41 dB; the replica four times
+wider at four times the current gave 0.80 dB, and both together 0.68 dB. The replica and the bleed
+reference are now four times wider, and the bias block sends 0.4 mA to each mixer. The 20-sample run then
+gave 27.1 dB worst, with the gain unchanged at 31.15 dB and the power at 90.6 mW at tt.
