@@ -172,15 +172,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} -740 1200 0 0 {name=C8B model=cap_mim_m3_1 W=6
 C {lab_pin.sym} -740 1170 0 0 {name=l379 sig_type=std_logic lab=b_qn}
 C {lab_pin.sym} -740 1230 0 0 {name=l380 sig_type=std_logic lab=a_in}
 
-T {LO INPUT WIRES} -1340 -330 0 0 0.4 0.4 {}
-C {capa.sym} -1300 -240 0 0 {name=CwLOP value=10f m=1}
-C {lab_pin.sym} -1300 -270 0 0 {name=l53 sig_type=std_logic lab=LO_P}
-C {lab_pin.sym} -1300 -210 0 0 {name=l54 sig_type=std_logic lab=VSS}
-C {capa.sym} -1200 -240 0 0 {name=CwLON value=10f m=1}
-C {lab_pin.sym} -1200 -270 0 0 {name=l55 sig_type=std_logic lab=LO_N}
-C {lab_pin.sym} -1200 -210 0 0 {name=l56 sig_type=std_logic lab=VSS}
-T {wire estimate} -1340 -180 0 0 0.25 0.25 {}
-
 T {TEST INVERTER} -440 -500 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} -400 -400 0 0 {name=MTN W=1 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -198,10 +189,6 @@ C {lab_pin.sym} -280 -430 0 0 {name=l61 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -320 -400 0 0 {name=l62 sig_type=std_logic lab=TEST}
 C {lab_pin.sym} -280 -370 0 0 {name=l63 sig_type=std_logic lab=test_b}
 C {lab_pin.sym} -280 -400 0 0 {name=l64 sig_type=std_logic lab=VDD}
-C {capa.sym} -200 -400 0 0 {name=CwTEST value=10f m=1}
-C {lab_pin.sym} -200 -430 0 0 {name=l65 sig_type=std_logic lab=TEST}
-C {lab_pin.sym} -200 -370 0 0 {name=l66 sig_type=std_logic lab=VSS}
-T {wire estimate} -240 -340 0 0 0.25 0.25 {}
 
 T {CHAIN I+} -40 -120 0 0 0.4 0.4 {}
 T {0.5 pF coupling} -40 -90 0 0 0.25 0.25 {}
@@ -297,10 +284,6 @@ C {lab_pin.sym} 1120 -30 0 0 {name=l108 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1080 0 0 0 {name=l109 sig_type=std_logic lab=x3_ip}
 C {lab_pin.sym} 1120 30 0 0 {name=l110 sig_type=std_logic lab=LOI_P}
 C {lab_pin.sym} 1120 0 0 0 {name=l111 sig_type=std_logic lab=VDD}
-C {capa.sym} 1200 0 0 0 {name=CwLOIP value=20f m=1}
-C {lab_pin.sym} 1200 -30 0 0 {name=l112 sig_type=std_logic lab=LOI_P}
-C {lab_pin.sym} 1200 30 0 0 {name=l113 sig_type=std_logic lab=VSS}
-T {wire estimate} 1160 60 0 0 0.25 0.25 {}
 
 T {CHAIN I-} -40 280 0 0 0.4 0.4 {}
 T {hold pair, pMOS is the dummy} 160 460 0 0 0.25 0.25 {}
@@ -391,10 +374,6 @@ C {lab_pin.sym} 1120 370 0 0 {name=l155 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1080 400 0 0 {name=l156 sig_type=std_logic lab=x3_in}
 C {lab_pin.sym} 1120 430 0 0 {name=l157 sig_type=std_logic lab=LOI_N}
 C {lab_pin.sym} 1120 400 0 0 {name=l158 sig_type=std_logic lab=VDD}
-C {capa.sym} 1200 400 0 0 {name=CwLOIN value=20f m=1}
-C {lab_pin.sym} 1200 370 0 0 {name=l159 sig_type=std_logic lab=LOI_N}
-C {lab_pin.sym} 1200 430 0 0 {name=l160 sig_type=std_logic lab=VSS}
-T {wire estimate} 1160 460 0 0 0.25 0.25 {}
 
 T {CHAIN Q+} -40 680 0 0 0.4 0.4 {}
 T {hold pair, nMOS is the dummy} 160 860 0 0 0.25 0.25 {}
@@ -485,10 +464,6 @@ C {lab_pin.sym} 1120 770 0 0 {name=l202 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1080 800 0 0 {name=l203 sig_type=std_logic lab=x3_qp}
 C {lab_pin.sym} 1120 830 0 0 {name=l204 sig_type=std_logic lab=LOQ_P}
 C {lab_pin.sym} 1120 800 0 0 {name=l205 sig_type=std_logic lab=VDD}
-C {capa.sym} 1200 800 0 0 {name=CwLOQP value=20f m=1}
-C {lab_pin.sym} 1200 770 0 0 {name=l206 sig_type=std_logic lab=LOQ_P}
-C {lab_pin.sym} 1200 830 0 0 {name=l207 sig_type=std_logic lab=VSS}
-T {wire estimate} 1160 860 0 0 0.25 0.25 {}
 
 T {CHAIN Q-} -40 1080 0 0 0.4 0.4 {}
 T {hold pair, pMOS is the dummy} 160 1260 0 0 0.25 0.25 {}
@@ -579,7 +554,3 @@ C {lab_pin.sym} 1120 1170 0 0 {name=l249 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1080 1200 0 0 {name=l250 sig_type=std_logic lab=x3_qn}
 C {lab_pin.sym} 1120 1230 0 0 {name=l251 sig_type=std_logic lab=LOQ_N}
 C {lab_pin.sym} 1120 1200 0 0 {name=l252 sig_type=std_logic lab=VDD}
-C {capa.sym} 1200 1200 0 0 {name=CwLOQN value=20f m=1}
-C {lab_pin.sym} 1200 1170 0 0 {name=l253 sig_type=std_logic lab=LOQ_N}
-C {lab_pin.sym} 1200 1230 0 0 {name=l254 sig_type=std_logic lab=VSS}
-T {wire estimate} 1160 1260 0 0 0.25 0.25 {}
