@@ -1,0 +1,492 @@
+# SIZES (xschem/lo_quadrature.sch)
+set filter_res_length 4.0     ;# res_high_po_5p73, every filter unit
+set stage1_cap 11.34          ;# cap_mim_m3_1, W = L
+set stage2_cap 6.53
+set coupling_cap 15.6
+set bias_res_length 19        ;# res_high_po_0p35
+# name {model W nf L}
+array set device {
+    MHN {nfet_01v8 1 1 0.15}
+    MHP {pfet_01v8 1 1 0.15}
+    MN1 {nfet_01v8_lvt 24 12 0.15}
+    MP1 {pfet_01v8_lvt 72 12 0.35}
+    MN2 {nfet_01v8_lvt 12 6 0.15}
+    MP2 {pfet_01v8_lvt 36 6 0.35}
+    MN3 {nfet_01v8 6 2 0.15}
+    MP3 {pfet_01v8 15 3 0.15}
+    MN4 {nfet_01v8 12 6 0.15}
+    MP4 {pfet_01v8 30 6 0.15}
+    MTN {nfet_01v8 1 1 0.15}
+    MTP {pfet_01v8 2 1 0.15}
+}
+
+# Phase of each slot in every filter array
+set slots {D ip in qp qn qn qp in ip D}
+set phases {ip in qp qn}
+array set stage1_input {ip LO_P in LO_N qp VSS qn VSS}
+array set stage1_cap_bottom {ip VSS in VSS qp LO_P qn LO_N}
+array set stage2_cap_bottom {ip a_qn in a_qp qp a_ip qn a_in}
+
+file mkdir build/layout
+cd build/layout
+file delete {*}[glob -nocomplain *.mag *.ext]
+
+# DRAWING HELPERS
+proc grid {v} { return [expr {round($v * 200.0) / 200.0}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    paint $layer
+}
+
+proc square {layer x y size} {
+    set h [expr {$size / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+proc via1 {x y} { square m1 $x $y 0.32; square m2 $x $y 0.32; square via1 $x $y 0.26 }
+proc via2 {x y} { square m2 $x $y 0.37; square m3 $x $y 0.5; square via2 $x $y 0.28 }
+proc via3 {x y} { square m3 $x $y 0.5; square m4 $x $y 0.5; square via3 $x $y 0.32 }
+
+# Wires by centre line
+proc vwire {layer x y1 y2 w} { rect $layer [expr {$x - $w / 2.0}] $y1 [expr {$x + $w / 2.0}] $y2 }
+proc hwire {layer y x1 x2 w} { rect $layer $x1 [expr {$y - $w / 2.0}] $x2 [expr {$y + $w / 2.0}] }
+
+# Tap strip, p or n, strapped in metal1
+proc tap {kind x1 y1 x2 y2} {
+    set diff [expr {$kind eq "p" ? "psd" : "nsd"}]
+    set cont [expr {$kind eq "p" ? "psc" : "nsc"}]
+    if {$x2 - $x1 > $y2 - $y1} {
+        set y [expr {($y1 + $y2) / 2.0}]
+        hwire $diff $y $x1 $x2 0.41
+        hwire m1 $y [expr {$x1 - 0.1}] [expr {$x2 + 0.1}] 0.6
+        hwire li $y $x1 $x2 0.17
+        hwire $cont $y [expr {$x1 + 0.3}] [expr {$x2 - 0.3}] 0.17
+        hwire mcon $y [expr {$x1 + 0.3}] [expr {$x2 - 0.3}] 0.17
+    } else {
+        set x [expr {($x1 + $x2) / 2.0}]
+        vwire $diff $x $y1 $y2 0.41
+        vwire m1 $x [expr {$y1 - 0.1}] [expr {$y2 + 0.1}] 0.6
+        vwire li $x $y1 $y2 0.17
+        vwire $cont $x [expr {$y1 + 0.3}] [expr {$y2 - 0.3}] 0.17
+        vwire mcon $x [expr {$y1 + 0.3}] [expr {$y2 - 0.3}] 0.17
+    }
+}
+
+# Kit device cells, one for each parameter set
+proc kitcell {generator args} {
+    global kitcells
+    set key [list $generator {*}$args]
+    if {![info exists kitcells($key)]} {
+        set kitcells($key) [magic::gencell_makecell sky130::sky130_fd_pr__$generator {*}$args]
+    }
+    return $kitcells($key)
+}
+
+proc place {cell x y {orient 0}} {
+    getcell $cell $orient child 0 0 parent [grid $x]um [grid $y]um
+}
+
+proc pin {name layer x1 y1 x2 y2 index} {
+    rect $layer $x1 $y1 $x2 $y2
+    box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    label $name c $layer
+    port make $index
+}
+
+# MOS ROWS
+set nfet_bottom 20.0         ;# nfet diffusions start here
+set pfet_top 31.5            ;# pfet diffusions end here
+set vss_y 19.0
+set vdd_y 32.4
+set spine_bottom 19.61
+set spine_top 31.935
+
+# Places one device of the table centred on x, raised by lift, and returns
+# {pitch first_column gate_pad_bottom gate_pad_top source_via drain_via}.
+# Pitches and gate pad offsets are those the kit generator draws for these lengths.
+# Even columns are sources, as in the schematic's as/ad, so a source is outermost.
+proc mos {name x {lift 0}} {
+    global device nfet_bottom pfet_top
+    set bottom [expr {$nfet_bottom + $lift}]
+    set top [expr {$pfet_top + $lift}]
+    lassign $device($name) model width fingers length
+    set w [expr {double($width) / $fingers}]
+    set cell [kitcell $model w $w l $length nf $fingers guard 0]
+    if {$fingers == 1} {
+        set pitch 0.44
+    } elseif {$length < 0.185} {
+        set pitch 0.48
+    } else {
+        set pitch [expr {$length + 0.29}]
+    }
+    set first [expr {$x - $fingers * $pitch / 2.0}]
+    if {[string index $model 0] eq "n"} {
+        set y [expr {$bottom + $w / 2.0}]
+        set pads [list [expr {$bottom - 0.275}] [expr {$bottom + $w + 0.275}]]
+        set vias [list [expr {$bottom + 0.16}] [expr {$bottom + $w - 0.16}]]
+    } else {
+        set y [expr {$top - $w / 2.0}]
+        set pads [list [expr {$top - $w - 0.32}] [expr {$top + 0.32}]]
+        set vias [list [expr {$top - 0.16}] [expr {$top - $w + 0.16}]]
+    }
+    place $cell $x $y
+    return [list $pitch $first {*}$pads {*}$vias]
+}
+
+# Gate straps to the spine, sources to the rail, drains on a metal2 bus.
+# Returns {drain_bus_y first_drain_x last_drain_x}.
+proc mos_wire {name x spine rail} {
+    global device
+    lassign $device($name) model width fingers length
+    lassign [mos $name $x] pitch first pad_bottom pad_top source_y drain_y
+    set interleaved [expr {$fingers > 1 && $length < 0.26}]
+    foreach pad [list $pad_bottom $pad_top] parity {0 1} {
+        set last -1
+        for {set f 0} {$f < $fingers} {incr f} {
+            if {!$interleaved || $f % 2 == $parity} { set last $f }
+        }
+        set right [expr {$first + ($last + 0.5) * $pitch + 0.16}]
+        hwire m1 $pad [expr {$spine - 0.15}] $right 0.23
+    }
+    for {set c 0} {$c <= $fingers} {incr c 2} {
+        set cx [expr {$first + $c * $pitch}]
+        via1 $cx $source_y
+        vwire m2 $cx $source_y $rail 0.32
+        via1 $cx $rail
+    }
+    for {set c 1} {$c <= $fingers} {incr c 2} {
+        via1 [expr {$first + $c * $pitch}] $drain_y
+    }
+    set d0 [expr {$first + $pitch}]
+    set d1 [expr {$first + (2 * (($fingers - 1) / 2) + 1) * $pitch}]
+    hwire m2 $drain_y [expr {$d0 - 0.16}] [expr {$d1 + 0.16}] 0.32
+    return [list $drain_y $d0 $d1]
+}
+
+proc spine {x} {
+    global spine_bottom spine_top
+    vwire m1 $x $spine_bottom $spine_top 0.3
+}
+
+# Inverter on its input spine; the nfet drain bus runs on to x_out, where
+# the next spine or the output riser takes it
+proc inverter {nfet pfet x spine x_out} {
+    global vss_y vdd_y
+    lassign [mos_wire $nfet $x $spine $vss_y] nbus first last
+    lassign [mos_wire $pfet $x $spine $vdd_y] pbus
+    foreach link [lsort -unique [list $first $last]] {
+        vwire m2 $link [expr {$nbus - 0.16}] [expr {$pbus + 0.16}] 0.32
+    }
+    spine $spine
+    hwire m2 $nbus $last [expr {$x_out + 0.16}] 0.32
+    return [list $nbus $pbus]
+}
+
+# CHAIN
+set chain_width 25.5
+set chain_top 33.3
+set cc_x 8.7                 ;# top-plate centre, where the filter riser lands
+set cc_bottom 0.5
+set g_x 2.3
+set hold_x 1.2
+set output_x 24.54
+set test_y 23.7
+set test_b_y 24.6
+
+load lo_chain -silent
+
+# Coupling cap; the kit cell origin sits 0.73 right of the plate centre
+set cc_half [expr {($coupling_cap + 0.4) / 2.0}]
+set cc_y [expr {$cc_bottom + $cc_half}]
+place [kitcell cap_mim_m3_1 w $coupling_cap l $coupling_cap] [expr {$cc_x + 0.73}] $cc_y
+set cc_top [expr {$cc_y + $cc_half}]
+rect m3 [expr {$g_x - 0.3}] [expr {$cc_top - 0.2}] [expr {$g_x + 0.3}] [expr {$cc_top + 0.6}]
+via2 $g_x [expr {$cc_top + 0.35}]
+
+# Feedback resistor
+set rb_y 17.6
+set rb_span [expr {$bias_res_length + 4.16}]
+set rb_left [expr {$g_x - 1.05}]
+place [kitcell res_high_po_0p35 l $bias_res_length guard 0] [expr {$rb_left + $rb_span / 2.0}] $rb_y 90
+via1 $g_x $rb_y
+vwire m2 $g_x [expr {$cc_top + 0.2}] [expr {$spine_bottom + 0.32}] 0.32
+via1 $g_x [expr {$spine_bottom + 0.16}]
+
+# Rails and well
+tap p 0 [expr {$vss_y - 0.2}] $chain_width [expr {$vss_y + 0.2}]
+tap n 0 [expr {$vdd_y - 0.2}] $chain_width [expr {$vdd_y + 0.2}]
+rect nwell 0 24.9 $chain_width 33.0
+
+# Hold pair; its gates are tied by chain type at the top level, and every
+# gate pad is widened because a lone pad is under the metal1 minimum area
+lassign [mos MHN $hold_x] - - npad_bottom npad_top nsource ndrain
+lassign [mos MHP $hold_x] - - ppad_bottom ppad_top psource pdrain
+foreach pad [list $npad_bottom $npad_top $ppad_bottom $ppad_top] {
+    hwire m1 $pad [expr {$hold_x - 0.3}] [expr {$hold_x + 0.3}] 0.23
+}
+set hold_source [expr {$hold_x - 0.22}]
+set hold_drain [expr {$hold_x + 0.22}]
+foreach {source drain rail} [list $nsource $ndrain $vss_y $psource $pdrain $vdd_y] {
+    via1 $hold_source $source
+    vwire m2 $hold_source $source $rail 0.32
+    via1 $hold_source $rail
+    via1 $hold_drain $drain
+    hwire m2 $drain [expr {$hold_drain - 0.16}] [expr {$g_x + 0.16}] 0.32
+    via1 $g_x $drain
+}
+
+# Inverters, each spine 0.8 clear of the wider device
+set spine1 $g_x
+set x1 [expr {$spine1 + 0.8 + 3.84}]
+set spine2 [expr {$x1 + 3.84 + 0.8}]
+set x2 [expr {$spine2 + 0.8 + 1.92}]
+set spine3 [expr {$x2 + 1.92 + 0.8}]
+set x3 [expr {$spine3 + 0.8 + 0.72}]
+set spine4 [expr {$x3 + 0.72 + 0.8}]
+set x4 [expr {$spine4 + 0.8 + 1.44}]
+foreach {nfet pfet x spine next} [list MN1 MP1 $x1 $spine1 $spine2 MN2 MP2 $x2 $spine2 $spine3 \
+        MN3 MP3 $x3 $spine3 $spine4 MN4 MP4 $x4 $spine4 $output_x] {
+    lassign [inverter $nfet $pfet $x $spine $next] nbus pbus
+    if {$next != $output_x} { via1 $next $nbus }
+}
+
+# x1 to the feedback resistor
+set rb_right [expr {$rb_left + $rb_span - 1.05}]
+set x1_y 18.1
+hwire m1 $x1_y [expr {$spine2 - 0.16}] [expr {$rb_right + 0.16}] 0.3
+vwire m1 $rb_right $rb_y $x1_y 0.3
+via1 $spine2 $x1_y
+vwire m2 $spine2 $x1_y [expr {$spine_bottom + 0.32}] 0.32
+via1 $spine2 [expr {$spine_bottom + 0.16}]
+
+# Output riser
+hwire m2 $pbus [expr {$x4 + 0.96}] [expr {$output_x + 0.25}] 0.32
+vwire m2 $output_x [expr {$pbus - 0.16}] $chain_top 0.5
+
+# HOLD TIES
+# The I+ and Q+ chains pull g up from test_b and keep the nfet as the dummy;
+# the I- and Q- chains pull g down from TEST and keep the pfet as the dummy.
+load hold_tie_p -silent
+rect m1 [expr {$hold_x - 0.145}] [expr {$vss_y + 0.25}] [expr {$hold_x + 0.145}] [expr {$nfet_bottom - 0.16}]
+rect m1 [expr {$hold_x - 0.16}] 29.7 [expr {$hold_x + 0.16}] 30.295
+via1 $hold_x 29.86
+via2 $hold_x 29.86
+vwire m3 $hold_x [expr {$test_b_y - 0.2}] 30.1 0.4
+
+load hold_tie_n -silent
+rect m1 [expr {$hold_x - 0.16}] 21.16 [expr {$hold_x + 0.16}] 21.82
+via1 $hold_x 21.66
+via2 $hold_x 21.66
+vwire m3 $hold_x 21.4 [expr {$test_y + 0.2}] 0.4
+rect m1 [expr {$hold_x - 0.145}] [expr {$pfet_top + 0.205}] [expr {$hold_x + 0.145}] [expr {$vdd_y - 0.25}]
+
+# FILTER
+# Rows from the bottom: IN channel, stage-1 R and C, A channel, R5A/B (with C5-C8 to
+# the right), M channel, R5C/D, B channel. Every channel alternates shield and signal.
+load lo_quadrature -silent
+
+set line_pitch 0.9
+set filter_right 213.0
+set filter_top 65.2
+set r_pitch 6.21
+set r_left 3.0
+set c_pitch 14.4
+set c_left 74.8              ;# kit cell origin of the first capacitor slot
+set signal_x1 1.5
+set m_channel_x2 66.0
+
+proc channel {y0 nets x2} {
+    global line line_pitch filter_right signal_x1
+    set shields {}
+    set i 0
+    foreach net [concat S [join [lmap n $nets {list $n S}]]] {
+        set y [expr {$y0 + 0.25 + $i * $line_pitch}]
+        if {$net eq "S"} {
+            hwire m2 $y 0.2 $x2 0.5
+            via1 0.5 $y
+            if {$x2 > $filter_right - 1} { via1 [expr {$filter_right - 0.5}] $y }
+            lappend shields $y
+        } else {
+            hwire m2 $y $signal_x1 [expr {min($x2, $filter_right - 1.5)}] 0.5
+            set line($net) $y
+        }
+        incr i
+    }
+    return $shields
+}
+
+# Line of a net, or for VSS the shield nearest to y
+proc target {net shields y} {
+    global line
+    if {$net ne "VSS"} { return $line($net) }
+    set best [lindex $shields 0]
+    foreach s $shields { if {abs($s - $y) < abs($best - $y)} { set best $s } }
+    return $best
+}
+
+set in_shields [channel 2.0 {LO_P LO_N} $filter_right]
+set row_x_y 12.97
+set a_shields [channel 19.84 {a_ip a_in a_qp a_qn} $filter_right]
+set row_y_y 32.62
+set m_shields [channel 37.7 {m_ip m_in m_qp m_qn} $m_channel_x2]
+set row_z_y 50.48
+set b_shields [channel 55.5 {b_ip b_in b_qp b_qn} $filter_right]
+set c2_y [expr {54.5 - ($stage2_cap + 0.4) / 2.0}]
+
+tap p 0.5 0.5 0.5 [expr {$filter_top - 0.5}]
+tap p [expr {$filter_right - 0.5}] 0.5 [expr {$filter_right - 0.5}] [expr {$filter_top - 0.5}]
+tap p 0.3 0.5 [expr {$filter_right - 0.3}] 0.5
+tap p 0.3 [expr {$filter_top - 0.5}] [expr {$filter_right - 0.3}] [expr {$filter_top - 0.5}]
+
+# Resistor columns: in -> a -> m -> b, heads joined across each channel in metal1
+set r_array [kitcell res_high_po_5p73 l $filter_res_length nx 10 guard 0]
+set r_center [expr {$r_left + 2.865 + 4.5 * $r_pitch}]
+foreach y [list $row_x_y $row_y_y $row_z_y] { place $r_array $r_center $y }
+set j 0
+foreach phase $slots {
+    set x [expr {$r_left + 2.865 + $j * $r_pitch}]
+    if {$phase eq "D"} {
+        set in VSS; set a VSS; set m VSS; set b VSS
+    } else {
+        set in $stage1_input($phase); set a a_$phase; set m m_$phase; set b b_$phase
+    }
+    set y [target $in $in_shields [expr {$row_x_y - 4.0}]]
+    vwire m1 $x [expr {$y - 0.16}] [expr {$row_x_y - 2.5}] 1.0
+    via1 $x $y
+    vwire m1 $x [expr {$row_x_y + 2.5}] [expr {$row_y_y - 2.5}] 1.0
+    via1 $x [target $a $a_shields 0]
+    vwire m1 $x [expr {$row_y_y + 2.5}] [expr {$row_z_y - 2.5}] 1.0
+    via1 $x [target $m $m_shields 0]
+    set y [target $b $b_shields 0]
+    vwire m1 $x [expr {$row_z_y + 2.5}] [expr {$y + 0.16}] 1.0
+    via1 $x $y
+    incr j
+}
+
+# Capacitor slots: stage 1 between IN and A, stage 2 under B.
+# Top plates leave in metal4 left of centre, bottom plates in metal3 right of centre.
+set c1_cell [kitcell cap_mim_m3_1 w $stage1_cap l $stage1_cap]
+set c2_cell [kitcell cap_mim_m3_1 w $stage2_cap l $stage2_cap]
+set c1_half [expr {($stage1_cap + 0.4) / 2.0}]
+set c2_half [expr {($stage2_cap + 0.4) / 2.0}]
+set j 0
+foreach phase $slots {
+    set origin [expr {$c_left + $j * $c_pitch}]
+    set plate [expr {$origin - 0.73}]
+    if {$phase eq "D"} {
+        set top1 VSS; set bottom1 VSS; set top2 VSS; set bottom2 VSS
+    } else {
+        set top1 a_$phase; set bottom1 $stage1_cap_bottom($phase)
+        set top2 b_$phase; set bottom2 $stage2_cap_bottom($phase)
+    }
+    place $c1_cell $origin $row_x_y
+    set x [expr {$plate - 3.0}]
+    set y [target $top1 $a_shields 24]
+    vwire m4 $x [expr {$row_x_y + $c1_half - 1.0}] [expr {$y + 0.25}] 1.0
+    via3 $x $y
+    via2 $x $y
+    set x [expr {$plate + 3.0}]
+    set y [target $bottom1 $in_shields 10]
+    vwire m3 $x [expr {$y - 0.25}] [expr {$row_x_y - $c1_half + 0.4}] 1.0
+    via2 $x $y
+
+    place $c2_cell $origin $c2_y
+    set x [expr {$plate - 1.5}]
+    set y [target $top2 $b_shields 58]
+    vwire m4 $x [expr {$c2_y + $c2_half - 1.0}] [expr {$y + 0.25}] 1.0
+    via3 $x $y
+    via2 $x $y
+    set x [expr {$plate + 3.0}]
+    set y [target $bottom2 $a_shields 100]
+    vwire m3 $x [expr {$y - 0.25}] [expr {$c2_y - $c2_half + 0.4}] 1.0
+    via2 $x $y
+    incr j
+}
+
+# CHAINS
+# I+ | I- and Q+ | Q- are mirror pairs. Each riser leaves its b line and climbs to the
+# coupling cap; the jog makes every riser as long as the one from the lowest line.
+set chain_x 3.0
+set chain_y 67.0
+set jog_y 65.8
+set lowest $line(b_ip)
+set k 0
+foreach phase $phases {
+    set left [expr {$chain_x + $k * $chain_width}]
+    if {$k % 2 == 0} {
+        set orient 0; set origin $left; set sign 1
+    } else {
+        set orient h; set origin [expr {$left + $chain_width}]; set sign -1
+    }
+    place lo_chain $origin $chain_y $orient
+    if {$phase eq "ip" || $phase eq "qp"} {
+        place hold_tie_p $origin $chain_y $orient
+    } else {
+        place hold_tie_n $origin $chain_y $orient
+    }
+    set riser [expr {$origin + $sign * $cc_x}]
+    set jog [expr {$line(b_$phase) - $lowest}]
+    set start [expr {$riser - $jog}]
+    via2 $start $line(b_$phase)
+    via3 $start $line(b_$phase)
+    vwire m4 $start [expr {$line(b_$phase) - 0.25}] [expr {$jog_y + 0.5}] 1.0
+    hwire m4 $jog_y [expr {$start - 0.5}] [expr {$riser + 0.5}] 1.0
+    vwire m4 $riser [expr {$jog_y - 0.5}] [expr {$chain_y + $cc_bottom + 1.4}] 1.0
+    set out($phase) [expr {$origin + $sign * $output_x}]
+    incr k
+}
+set chains_right [expr {$chain_x + 4 * $chain_width}]
+
+# TEST INVERTER
+set test_x [expr {$chains_right + 1.5}]
+set test_spine [expr {$test_x - 1.02}]
+set test_right [expr {$test_x + 2.5}]
+tap p $chains_right [expr {$chain_y + $vss_y - 0.2}] $test_right [expr {$chain_y + $vss_y + 0.2}]
+tap n $chains_right [expr {$chain_y + $vdd_y - 0.2}] $test_right [expr {$chain_y + $vdd_y + 0.2}]
+rect nwell [expr {$chain_x - 0.5}] [expr {$chain_y + 24.9}] [expr {$test_right + 0.5}] [expr {$chain_y + 33.0}]
+lassign [mos MTN $test_x $chain_y] - - npad_bottom npad_top nsource ndrain
+lassign [mos MTP $test_x $chain_y] - - ppad_bottom ppad_top psource pdrain
+hwire m1 $npad_bottom [expr {$test_x - 0.3}] [expr {$test_x + 0.3}] 0.23
+hwire m1 $ppad_top [expr {$test_x - 0.3}] [expr {$test_x + 0.3}] 0.23
+set source [expr {$test_x - 0.22}]
+set drain [expr {$test_x + 0.22}]
+foreach {y rail} [list $nsource [expr {$chain_y + $vss_y}] $psource [expr {$chain_y + $vdd_y}]] {
+    via1 $source $y
+    vwire m2 $source $y $rail 0.32
+    via1 $source $rail
+}
+via1 $drain $ndrain
+via1 $drain $pdrain
+vwire m2 $drain $ndrain $pdrain 0.32
+via2 $drain [expr {$chain_y + $test_b_y}]
+hwire m1 $npad_top $test_spine [expr {$test_x + 0.16}] 0.23
+hwire m1 $ppad_bottom $test_spine [expr {$test_x + 0.16}] 0.23
+vwire m1 $test_spine [expr {$npad_top - 0.115}] [expr {$ppad_bottom + 0.115}] 0.3
+via1 $test_spine [expr {$chain_y + $test_y}]
+via2 $test_spine [expr {$chain_y + $test_y}]
+
+# TEST and test_b tracks between the nfet and pfet rows of every chain
+hwire m3 [expr {$chain_y + $test_y}] $chain_x [expr {$test_right + 1.0}] 0.4
+hwire m3 [expr {$chain_y + $test_b_y}] $chain_x [expr {$drain + 0.25}] 0.4
+
+# Chain VSS to the filter guard ring
+vwire m1 0.5 [expr {$filter_top - 0.8}] [expr {$chain_y + $vss_y + 0.3}] 0.6
+hwire m1 [expr {$chain_y + $vss_y}] 0.2 [expr {$chain_x + 0.5}] 0.6
+
+# PORTS
+set top [expr {$chain_y + $chain_top + 2.5}]
+set lo_x1 -3.0
+pin LO_P m2 $lo_x1 [expr {$line(LO_P) - 0.25}] $signal_x1 [expr {$line(LO_P) + 0.25}] 1
+pin LO_N m2 $lo_x1 [expr {$line(LO_N) - 0.25}] $signal_x1 [expr {$line(LO_N) + 0.25}] 2
+pin TEST m3 $test_right [expr {$chain_y + $test_y - 0.2}] [expr {$test_right + 1.0}] [expr {$chain_y + $test_y + 0.2}] 3
+set index 4
+foreach phase $phases name {LOI_P LOI_N LOQ_P LOQ_N} {
+    pin $name m2 [expr {$out($phase) - 0.25}] [expr {$chain_y + $chain_top - 0.5}] [expr {$out($phase) + 0.25}] $top $index
+    incr index
+}
+pin VDD m1 [expr {$test_right - 1.0}] [expr {$chain_y + $vdd_y - 0.3}] $test_right [expr {$chain_y + $vdd_y + 0.3}] 8
+pin VSS m1 0.2 [expr {$chain_y + $vss_y - 0.3}] 1.2 [expr {$chain_y + $vss_y + 0.3}] 9
+
+gds write lo_quadrature.gds
+quit -noprompt
