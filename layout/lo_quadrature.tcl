@@ -1,4 +1,4 @@
-# SIZES (xschem/lo_quadrature.sch)
+# SIZES (schematic values)
 set filter_res_length 4.0     ;# res_high_po_5p73, every filter unit
 set stage1_cap 11.34          ;# cap_mim_m3_1, W = L
 set stage2_cap 6.53
@@ -282,38 +282,44 @@ vwire m3 $hold_x 21.4 [expr {$test_y + 0.2}] 0.4
 rect m1 [expr {$hold_x - 0.145}] [expr {$pfet_top + 0.205}] [expr {$hold_x + 0.145}] [expr {$vdd_y - 0.25}]
 
 # FILTER
-# Rows from the bottom: IN channel, stage-1 R and C, A channel, R5A/B (with C5-C8 to
-# the right), M channel, R5C/D, B channel. Every channel alternates shield and signal.
+# Rows from the bottom: IN channel, stage-1 R and C, A channel, stage-2 R strings
+# (C5-C8 to their right), B channel. Every channel alternates shield and signal.
+# Each stage-2 string is one kit cell of two units sharing the middle head, so every
+# phase has two mid nodes of one head each, which LVS merges into m_ip and so on.
+# A line joining the two heads, as the schematic draws it, put 20 fF on the mid node
+# and cost 0.4 degrees at ss_hot, 2.5 GHz.
 load lo_quadrature -silent
 
 set line_pitch 0.9
 set filter_right 213.0
-set filter_top 65.2
 set r_pitch 6.21
 set r_left 3.0
 set c_pitch 14.4
 set c_left 74.8              ;# kit cell origin of the first capacitor slot
 set signal_x1 1.5
-set m_channel_x2 66.0
+set c1_half [expr {($stage1_cap + 0.4) / 2.0}]
+set c2_half [expr {($stage2_cap + 0.4) / 2.0}]
+set string_half 7.985        ;# kit cell of the stage-2 strings, poly to poly
 
-proc channel {y0 nets x2} {
+# Lines from y0 up; returns the shield centres and the top edge
+proc channel {y0 nets} {
     global line line_pitch filter_right signal_x1
     set shields {}
     set i 0
     foreach net [concat S [join [lmap n $nets {list $n S}]]] {
         set y [expr {$y0 + 0.25 + $i * $line_pitch}]
         if {$net eq "S"} {
-            hwire m2 $y 0.2 $x2 0.5
+            hwire m2 $y 0.2 [expr {$filter_right - 0.2}] 0.5
             via1 0.5 $y
-            if {$x2 > $filter_right - 1} { via1 [expr {$filter_right - 0.5}] $y }
+            via1 [expr {$filter_right - 0.5}] $y
             lappend shields $y
         } else {
-            hwire m2 $y $signal_x1 [expr {min($x2, $filter_right - 1.5)}] 0.5
+            hwire m2 $y $signal_x1 [expr {$filter_right - 1.5}] 0.5
             set line($net) $y
         }
         incr i
     }
-    return $shields
+    return [list $shields [expr {$y + 0.25}]]
 }
 
 # Line of a net, or for VSS the shield nearest to y
@@ -325,42 +331,43 @@ proc target {net shields y} {
     return $best
 }
 
-set in_shields [channel 2.0 {LO_P LO_N} $filter_right]
-set row_x_y 12.97
-set a_shields [channel 19.84 {a_ip a_in a_qp a_qn} $filter_right]
-set row_y_y 32.62
-set m_shields [channel 37.7 {m_ip m_in m_qp m_qn} $m_channel_x2]
-set row_z_y 50.48
-set b_shields [channel 55.5 {b_ip b_in b_qp b_qn} $filter_right]
-set c2_y [expr {54.5 - ($stage2_cap + 0.4) / 2.0}]
+lassign [channel 2.0 {LO_P LO_N}] in_shields top
+set row_x_y [expr {$top + 1.0 + $c1_half}]
+set a_y0 [expr {$row_x_y + $c1_half + 1.0}]
+lassign [channel $a_y0 {a_ip a_in a_qp a_qn}] a_shields top
+set string_y [expr {$top + 1.0 + $string_half}]
+set b_y0 [expr {$string_y + $string_half + 1.0}]
+lassign [channel $b_y0 {b_ip b_in b_qp b_qn}] b_shields top
+set c2_y [expr {$string_y + $string_half - $c2_half}]
+set filter_top [expr {$top + 2.0}]
 
 tap p 0.5 0.5 0.5 [expr {$filter_top - 0.5}]
 tap p [expr {$filter_right - 0.5}] 0.5 [expr {$filter_right - 0.5}] [expr {$filter_top - 0.5}]
 tap p 0.3 0.5 [expr {$filter_right - 0.3}] 0.5
 tap p 0.3 [expr {$filter_top - 0.5}] [expr {$filter_right - 0.3}] [expr {$filter_top - 0.5}]
 
-# Resistor columns: in -> a -> m -> b, heads joined across each channel in metal1
-set r_array [kitcell res_high_po_5p73 l $filter_res_length nx 10 guard 0]
+# Resistor columns: in -> a -> m -> b, heads joined across each channel in metal1.
+# A dummy string is strapped over its whole length, so its middle head is on VSS too.
 set r_center [expr {$r_left + 2.865 + 4.5 * $r_pitch}]
-foreach y [list $row_x_y $row_y_y $row_z_y] { place $r_array $r_center $y }
+place [kitcell res_high_po_5p73 l $filter_res_length nx 10 guard 0] $r_center $row_x_y
+place [kitcell res_high_po_5p73 l $filter_res_length nx 10 m 2 roverlap 1 guard 0] $r_center $string_y
 set j 0
 foreach phase $slots {
     set x [expr {$r_left + 2.865 + $j * $r_pitch}]
     if {$phase eq "D"} {
-        set in VSS; set a VSS; set m VSS; set b VSS
+        set in VSS; set a VSS; set b VSS
     } else {
-        set in $stage1_input($phase); set a a_$phase; set m m_$phase; set b b_$phase
+        set in $stage1_input($phase); set a a_$phase; set b b_$phase
     }
-    set y [target $in $in_shields [expr {$row_x_y - 4.0}]]
+    set y [target $in $in_shields $row_x_y]
     vwire m1 $x [expr {$y - 0.16}] [expr {$row_x_y - 2.5}] 1.0
     via1 $x $y
-    vwire m1 $x [expr {$row_x_y + 2.5}] [expr {$row_y_y - 2.5}] 1.0
+    vwire m1 $x [expr {$row_x_y + 2.5}] [expr {$string_y - 6.5}] 1.0
     via1 $x [target $a $a_shields 0]
-    vwire m1 $x [expr {$row_y_y + 2.5}] [expr {$row_z_y - 2.5}] 1.0
-    via1 $x [target $m $m_shields 0]
     set y [target $b $b_shields 0]
-    vwire m1 $x [expr {$row_z_y + 2.5}] [expr {$y + 0.16}] 1.0
+    vwire m1 $x [expr {$string_y + 6.5}] [expr {$y + 0.16}] 1.0
     via1 $x $y
+    if {$phase eq "D"} { vwire m1 $x [expr {$string_y - 6.5}] [expr {$string_y + 6.5}] 1.0 }
     incr j
 }
 
@@ -368,8 +375,6 @@ foreach phase $slots {
 # Top plates leave in metal4 left of centre, bottom plates in metal3 right of centre.
 set c1_cell [kitcell cap_mim_m3_1 w $stage1_cap l $stage1_cap]
 set c2_cell [kitcell cap_mim_m3_1 w $stage2_cap l $stage2_cap]
-set c1_half [expr {($stage1_cap + 0.4) / 2.0}]
-set c2_half [expr {($stage2_cap + 0.4) / 2.0}]
 set j 0
 foreach phase $slots {
     set origin [expr {$c_left + $j * $c_pitch}]
@@ -382,23 +387,23 @@ foreach phase $slots {
     }
     place $c1_cell $origin $row_x_y
     set x [expr {$plate - 3.0}]
-    set y [target $top1 $a_shields 24]
+    set y [target $top1 $a_shields [expr {$a_y0 + 4.0}]]
     vwire m4 $x [expr {$row_x_y + $c1_half - 1.0}] [expr {$y + 0.25}] 1.0
     via3 $x $y
     via2 $x $y
     set x [expr {$plate + 3.0}]
-    set y [target $bottom1 $in_shields 10]
+    set y [target $bottom1 $in_shields $row_x_y]
     vwire m3 $x [expr {$y - 0.25}] [expr {$row_x_y - $c1_half + 0.4}] 1.0
     via2 $x $y
 
     place $c2_cell $origin $c2_y
     set x [expr {$plate - 1.5}]
-    set y [target $top2 $b_shields 58]
+    set y [target $top2 $b_shields [expr {$b_y0 + 2.5}]]
     vwire m4 $x [expr {$c2_y + $c2_half - 1.0}] [expr {$y + 0.25}] 1.0
     via3 $x $y
     via2 $x $y
     set x [expr {$plate + 3.0}]
-    set y [target $bottom2 $a_shields 100]
+    set y [target $bottom2 $a_shields $string_y]
     vwire m3 $x [expr {$y - 0.25}] [expr {$c2_y - $c2_half + 0.4}] 1.0
     via2 $x $y
     incr j
@@ -408,8 +413,8 @@ foreach phase $slots {
 # I+ | I- and Q+ | Q- are mirror pairs. Each riser leaves its b line and climbs to the
 # coupling cap; the jog makes every riser as long as the one from the lowest line.
 set chain_x 3.0
-set chain_y 67.0
-set jog_y 65.8
+set chain_y [expr {$filter_top + 1.8}]
+set jog_y [expr {$filter_top + 0.6}]
 set lowest $line(b_ip)
 set k 0
 foreach phase $phases {
