@@ -84,4 +84,109 @@ locked corners.
      - medium
      - The drawn lo_quadrature gets its own configuration of kind analog, whose quadrature bench runs on the
        extracted netlist at every corner, LO frequency and mismatch sample against the same 3 degree limits.
-     - Not built yet. The layout and that configuration are listed in signoff/pending.
+     - ``signoff run signoff/lo_quadrature.toml``: DRC (KLayout and Magic) and LVS clean, and the phase error
+       of the extracted block alone is at most FULL_LQ_EXT degrees over the five corners and three LO
+       frequencies, against FULL_LQ_SCH on its schematic. The channel configuration simulates the same
+       extraction in every bench.
+
+Review of the first release
+---------------------------
+
+The first release was then read as netlists and waveforms, its figures were measured again from the raw
+simulation output, and its blocks were run at cases that no configuration holds. Every locked row held in
+those runs. The findings below were fixed in this release; the figures are from schematic simulation
+except where the lo_quadrature extraction is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R11
+     - Image rejection was computed from one tone at LO + 20 MHz, which adds the baseband I/Q skew to the LO
+       error where a real image subtracts it. With +8 degrees of LO error and -8 degrees of skew it printed
+       its 99 dB cap against a true 17 dB.
+     - medium
+     - ``conversion`` runs the tone at LO + 20 MHz and at LO - 20 MHz, and takes the wanted sideband's output
+       over the image's output in the same sideband, worse of both sidebands.
+     - ``tests/test_conversion.py`` reads the +8/-8 degree case as 17.2 dB. At tt the first release printed
+       51.2 dB; the new measurement gave 46.0 dB on the same circuit and FULL_IRR_TT dB on this release. The
+       20-sample run at tt (locked row) gives FULL_IRR_MM dB worst; it first gave 20.7 dB, which led to the
+       mixer replica change in the design failure notes.
+   * - R12
+     - The noise bench held the LO static and read at 20 MHz, so it measured the balun's bias filter and gate
+       resistors and its flicker noise, which the switching mixer rejects, and printed 22.5 dB.
+     - medium
+     - ``noise`` reads the balun at the LO with both mixers loading it, the mixer's RF side on its switch
+       sources at the LO, and the switches, loads, VGA and LO drivers at 20 MHz on the I output, refers them
+       through the RF-mode conversion gain from a transient in the same deck, and combines the stages by
+       Friis with both sidebands counted. The range runs from the LO fundamental alone to the odd harmonics
+       of a square-wave LO. The mixer's RF side is read at the LO rather than at baseband, as the plan had it,
+       because at baseband its gate-bias resistors and flicker noise dominate and neither reaches the output
+       once the LO switches.
+     - ``noise`` at tt: FULL_NF_LOW to FULL_NF dB DSB, FULL_NF_SSB dB SSB, balun alone 7.07 dB. The largest
+       contributors are the balun's CG current sink (32%), its CS device (29%) and the I mixer's RF device
+       (8%). ``make review-noise-injection`` puts a 20 MHz tone into the balun's bias filter: the switching
+       LO rejects it by 107 dB against the static LO, a figure set by the simulator's tolerance rather than
+       by the circuit (74 to 77 dB at the default reltol).
+   * - R13
+     - The test-mode row judged only the steps, which a linear path repeats whatever its gain. A weak hold that
+       cut the test-mode gain by 20 dB would still pass.
+     - medium
+     - ``test_mode`` also prints the state-3 test-mode gain less the RF-mode gain over the tone at RF_IN
+       (project row test_mode_gain, 0 to 4 dB) and the held switch gates' reach toward their rails (project
+       row test_mode_hold, at least 90% of VDD).
+     - ``test_mode`` at the locked corners: gain offset FULL_TMG dB, every gate held at 100%. ``make
+       review-weak-hold`` runs a copy whose I- pull-down is a minimum pMOS: LOI_N stays at 1.35 V, the gain
+       offset still reads 1.89 dB and passes, and test_mode_hold reads 24.9% and fails. The gate is nearly
+       all or nothing (0.642 to 0.646 V of hold drive moves LOI_N from 1.74 to 0.09 V), so the gain row
+       alone cannot see a hold that is merely weak.
+   * - R14
+     - In test mode the RF pair's current less the bleed is not chopped, so its mismatch reaches the
+       DC-coupled VGA (27 mV sigma, 76 mV worst at the output in twenty samples).
+     - medium
+     - Project row test_mode_steps_mismatch (20 samples at tt, 0.5 dB), and the output offsets of I and Q in
+       RF mode and test mode printed for each sample, without a limit.
+     - ``test_mode`` with 20 samples at tt: step error FULL_TMS dB worst. Output offsets, worst of the
+       samples: FULL_OFFS.
+   * - R15
+     - The phase error under mismatch reached 2.67 degrees (worst of 20, 2.40 GHz) at ss, 1.62 V, -40 C with
+       low passives, and 1.61 degrees at tt, before any layout wiring.
+     - medium
+     - The first two inverters of each chain are six times wider, and the filter's R and C are matched
+       units. See the design failure notes.
+     - ``quadrature`` with 20 samples, schematic: 0.50 degrees worst at tt and 1.31 degrees at the crossing.
+       With the extracted lo_quadrature: FULL_QMM degrees worst at tt (locked row) and FULL_XQMM degrees at
+       the crossing (``make crossings``).
+   * - R16
+     - Gain was referred to half the source EMF, not to the amplitude measured at RF_IN. At tt it read 0.6 dB
+       low.
+     - low
+     - ``conversion`` divides by the tone fitted at RF_IN in each run.
+     - ``tests/test_conversion.py``: a pin at 0.75 of the EMF reads 3.52 dB below the figure over half the
+       EMF. At tt on the first-release circuit the gain moved from 30.54 to 31.19 dB.
+   * - R17
+     - The mixer tail nodes and the polyphase internal nodes carried no wire estimate.
+     - low
+     - 8 fF on each mixer tail node. The polyphase nodes carry the extracted capacitance of the drawn block.
+     - ``input_match`` at the five corners after the change: balun pole 5.18 to 6.75 GHz and tilt 0.23 to
+       0.31 dB; the tilt at ss_hot is 0.005 dB over the plan's 0.3 dB, and the bandwidth of each sideband,
+       which the tilt threatens, is judged directly. The extraction adds 92 to 95 fF on each stage-1 output,
+       76 to 78 fF on each stage-2 output and 10.4 fF on each switch-gate output.
+   * - R18
+     - The quadrature bench biased the mixers' RF inputs at 0.9 V instead of the balun's level, left out the
+       top-level LO wires, and printed no duty cycle.
+     - low
+     - RF inputs at VDD - 0.38 V through 150 ohm, 10 fF on each LO rail, and each gate's duty cycle against
+       half the supply printed (not judged).
+     - ``quadrature`` at tt, 2.45 GHz, first-release chains: 0.4463 degrees (0.4464 before) and duty cycles
+       of 49.9%. With this release's chains the duty cycles read 52.2 to 52.4% at tt (schematic).
+   * - R19
+     - RF_IN needs a DC block on the board: a grounded source moves the CG current from 2.3 to 6.1 mA.
+     - low
+     - Stated in the port table of the README, and to go into the datasheet.
+     - README port table.
