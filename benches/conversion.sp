@@ -1,16 +1,17 @@
 downconverter: conversion gain, image rejection and power at the highest gain state
 * Two transients, the IF at LO + 20 MHz and then at LO - 20 MHz, -40 dBm available from 50 ohm.
-* TEST is held for each operating point and released at t = 0, and two 20 MHz periods are read after
-* 60 ns of settling. Rerun at tt with 120 ns (schematic), the gain moved 0.02 dB and the image
-* rejection of mismatch sample 2 moved 0.03 dB (20.06 to 20.03 dB). The nominal 46 dB moved 2.6 dB,
-* because there the image is only 0.5% of the wanted output.
+* TEST is held for each operating point and released at t = 0, and one 20 MHz period is read after
+* 40 ns of settling. Against 60 ns of settling and two periods (extracted lo_quadrature), the gain moved
+* 0.01 dB at most at tt, ss_cold, ss_hot and ss_hot_lowrc, and the image rejection 0.1 dB, at tt and in
+* the worst mismatch sample. The nominal image rejection moves most, because there the image is only a
+* fraction of a percent of the wanted output.
 
 .include $ROOT/spice/downconverter.spice
 .include $ROOT/benches/channel.inc
 
 .param flo=2.45e9 fif=20e6 prf_dbm=-40 side=1
 .param emf={sqrt(8*50*1e-3*pwr(10, prf_dbm/10))}
-.param settle=60n window=100n
+.param settle=40n window=50n
 .csparam flo={flo}
 .csparam fif={fif}
 .csparam settle={settle}

@@ -30,16 +30,18 @@ CWLOIN loi_n 0 10f
 CWLOQP loq_p 0 10f
 CWLOQN loq_n 0 10f
 
-* Full swing returns within 10 ns of the TEST release at every corner, so the
-* fundamentals are taken over the 19 LO cycles or so from 40 ns to 48 ns.
+* Full swing returns within 17 ns of the TEST release at every corner and crossing, so the
+* fundamentals are taken over the 19 LO cycles or so from 30 ns to 38 ns. The step is capped at 10 ps,
+* not the 2 ps print step: with the extracted block that moved the phase error by 0.014 degrees at most
+* (ss_hot, ss_cold and ff_cold at one frequency each) and made the run six times shorter.
 .control
 set num_threads=1
 op
 print v(xdut.g_ip) v(xdut.g_in) v(xdut.g_qp) v(xdut.g_qn) v(xdut.a_qp) v(xdut.a_qn)
 
 save v(loi_p) v(loi_n) v(loq_p) v(loq_n) v(lo_ghz) v(vdd) i(vdd)
-tran 2p 48n 40n
-meas tran supply_a avg i(vdd) from=40n to=48n
+tran 2p 38n 30n 10p
+meas tran supply_a avg i(vdd) from=30n to=38n
 let supply_ma = -1000*supply_a
 print supply_ma
 

@@ -37,12 +37,14 @@ ITIN tail_in 0 0.59m
 ITQP tail_qp 0 0.59m
 ITQN tail_qn 0 0.59m
 
-* Full swing returns within 10 ns of the TEST release at every corner, so the
-* fundamentals are taken over the 19 LO cycles or so from 40 ns to 48 ns.
+* Full swing returns within 17 ns of the TEST release at every corner and crossing, so the
+* fundamentals are taken over the 19 LO cycles or so from 30 ns to 38 ns. The step is capped at 10 ps,
+* not the 2 ps print step: with the extracted block that moved the phase error by 0.014 degrees at most
+* (ss_hot, ss_cold and ff_cold at one frequency each) and made the run six times shorter.
 .control
 set num_threads=1
 save v(loi_p) v(loi_n) v(loq_p) v(loq_n) v(lo_ghz) v(vdd)
-tran 2p 48n 40n
+tran 2p 38n 30n 10p
 linearize v(loi_p) v(loi_n) v(loq_p) v(loq_n) v(lo_ghz) v(vdd)
 let gate_i = v(loi_p) - v(loi_n)
 let gate_q = v(loq_p) - v(loq_n)

@@ -27,7 +27,7 @@ RRFN rf_dc rf_n 50
 .control
 set num_threads=1
 save v(loi_p) v(loi_n) v(loq_p) v(loq_n) v(vdd) v(test) v(lo_ghz)
-tran 5p 200n
+tran 5p 200n 0 10p
 linearize v(loi_p) v(loi_n) v(loq_p) v(loq_n) v(vdd) v(test) v(lo_ghz)
 let gate_ip = v(loi_p)
 let gate_in = v(loi_n)

@@ -1,7 +1,7 @@
 downconverter: test-mode gain and gain steps against RF mode
 * RF mode: one transient with the LO running, IF at LO + 20 MHz at -40 dBm, TEST released at t = 0 and
-* the gain code stepped 3, 2, 1, 0. Each state is read over one 20 MHz period after 10 ns of settling
-* (60 ns for the first, while the coupling networks settle).
+* the gain code stepped 3, 2, 1, 0. Each state is read over one 20 MHz period after 5 ns of settling
+* (40 ns for the first, as in the conversion bench).
 * Test mode: TEST held, LO sources off, AC at 1 MHz in each state, as the production tester reads it.
 * Gains are taken over the tone at RF_IN in both modes. Each test-mode state also gets an operating
 * point for the output offsets and the held switch-gate levels.
@@ -11,7 +11,7 @@ downconverter: test-mode gain and gain steps against RF mode
 
 .param flo=2.45e9 fif=20e6 prf_dbm=-40
 .param emf={sqrt(8*50*1e-3*pwr(10, prf_dbm/10))}
-.param t3=110n t2=170n t1=230n t0=290n
+.param t3=90n t2=145n t1=200n t0=255n
 .csparam flo={flo}
 .csparam fif={fif}
 .csparam t3={t3}
