@@ -15,14 +15,14 @@ XMHN g 0 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=
 XMHP g vdd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 
 * FIRST STAGE
-XMN1 x1 g 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=24 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06 nrd=0.01208 nrs=0.01208 sa=0 sb=0 sd=0 mult=1 m=1
-XMP1 x1 g vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=72 nf=12 ad=10.44 as=12.18 pd=75.48 ps=88.06 nrd=0.004028 nrs=0.004028 sa=0 sb=0 sd=0 mult=1 m=1
+XMN1 x1 g 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 nrd=0.01208 nrs=0.01208 sa=0 sb=0 sd=0 mult=1 m=1
+XMP1 x1 g vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=72 nf=6 ad=10.44 as=13.92 pd=73.74 ps=98.32 nrd=0.004028 nrs=0.004028 sa=0 sb=0 sd=0 mult=1 m=1
 
 * SECOND AND THIRD STAGES AS LOAD
-XMN2 x2 x1 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=12 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32 nrd=0.02417 nrs=0.02417 sa=0 sb=0 sd=0 mult=1 m=1
-XMP2 x2 x1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=36 nf=6 ad=5.22 as=6.96 pd=37.74 ps=50.32 nrd=0.008056 nrs=0.008056 sa=0 sb=0 sd=0 mult=1 m=1
-XMN3 x3 x2 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 mult=1 m=1
-XMP3 x3 x2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=15 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16 nrd=0.0193 nrs=0.0193 sa=0 sb=0 sd=0 mult=1 m=1
+XMN2 x2 x1 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 nrd=0.02417 nrs=0.02417 sa=0 sb=0 sd=0 mult=1 m=1
+XMP2 x2 x1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=36 nf=3 ad=6.96 as=6.96 pd=49.16 ps=49.16 nrd=0.008056 nrs=0.008056 sa=0 sb=0 sd=0 mult=1 m=1
+XMN3 x3 x2 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.04833 nrs=0.04833 sa=0 sb=0 sd=0 mult=1 m=1
+XMP3 x3 x2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=15 nf=2 ad=2.175 as=4.35 pd=15.58 ps=31.16 nrd=0.01933 nrs=0.01933 sa=0 sb=0 sd=0 mult=1 m=1
 
 * LOOP BROKEN AT THE FEEDBACK RESISTOR
 * The inductor carries the DC bias, and the capacitor injects the test signal.

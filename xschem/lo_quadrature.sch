@@ -197,6 +197,7 @@ T {hold pair, nMOS is the dummy} 160 60 0 0 0.25 0.25 {}
 T {lvt so both devices conduct at ss_cold, area for Vth matching} 360 60 0 0 0.25 0.25 {}
 T {lvt, trip point tracks the first stage} 560 90 0 0 0.25 0.25 {}
 T {tapered for sharp edges on two W=12 switch gates} 760 60 0 0 0.25 0.25 {}
+T {Few wide fingers, each gate contacted at both ends, keep the extracted chains small enough to simulate.} 360 120 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CC_IP model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l67 sig_type=std_logic lab=b_ip}
 C {lab_pin.sym} 0 30 0 0 {name=l68 sig_type=std_logic lab=g_ip}
@@ -220,7 +221,7 @@ C {lab_pin.sym} 320 -30 0 0 {name=l76 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 280 0 0 0 {name=l77 sig_type=std_logic lab=test_b}
 C {lab_pin.sym} 320 30 0 0 {name=l78 sig_type=std_logic lab=g_ip}
 C {lab_pin.sym} 320 0 0 0 {name=l79 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 0 {name=MN1_IP W=24 L=0.15 nf=12 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 0 {name=MN1_IP W=24 L=0.15 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -228,7 +229,7 @@ C {lab_pin.sym} 420 -30 0 0 {name=l80 sig_type=std_logic lab=x1_ip}
 C {lab_pin.sym} 380 0 0 0 {name=l81 sig_type=std_logic lab=g_ip}
 C {lab_pin.sym} 420 30 0 0 {name=l82 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 0 0 0 {name=l83 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 0 0 0 {name=MP1_IP W=72 L=0.35 nf=12 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 0 0 0 {name=MP1_IP W=72 L=0.35 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -236,7 +237,7 @@ C {lab_pin.sym} 520 -30 0 0 {name=l84 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 480 0 0 0 {name=l85 sig_type=std_logic lab=g_ip}
 C {lab_pin.sym} 520 30 0 0 {name=l86 sig_type=std_logic lab=x1_ip}
 C {lab_pin.sym} 520 0 0 0 {name=l87 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 0 0 0 {name=MN2_IP W=12 L=0.15 nf=6 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 0 0 0 {name=MN2_IP W=12 L=0.15 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -244,7 +245,7 @@ C {lab_pin.sym} 620 -30 0 0 {name=l88 sig_type=std_logic lab=x2_ip}
 C {lab_pin.sym} 580 0 0 0 {name=l89 sig_type=std_logic lab=x1_ip}
 C {lab_pin.sym} 620 30 0 0 {name=l90 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 0 0 0 {name=l91 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 0 0 0 {name=MP2_IP W=36 L=0.35 nf=6 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 0 0 0 {name=MP2_IP W=36 L=0.35 nf=3 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -252,7 +253,7 @@ C {lab_pin.sym} 720 -30 0 0 {name=l92 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 680 0 0 0 {name=l93 sig_type=std_logic lab=x1_ip}
 C {lab_pin.sym} 720 30 0 0 {name=l94 sig_type=std_logic lab=x2_ip}
 C {lab_pin.sym} 720 0 0 0 {name=l95 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MN3_IP W=6 L=0.15 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MN3_IP W=6 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -260,7 +261,7 @@ C {lab_pin.sym} 820 -30 0 0 {name=l96 sig_type=std_logic lab=x3_ip}
 C {lab_pin.sym} 780 0 0 0 {name=l97 sig_type=std_logic lab=x2_ip}
 C {lab_pin.sym} 820 30 0 0 {name=l98 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 0 0 0 {name=l99 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=MP3_IP W=15 L=0.15 nf=3 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=MP3_IP W=15 L=0.15 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -268,7 +269,7 @@ C {lab_pin.sym} 920 -30 0 0 {name=l100 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 880 0 0 0 {name=l101 sig_type=std_logic lab=x2_ip}
 C {lab_pin.sym} 920 30 0 0 {name=l102 sig_type=std_logic lab=x3_ip}
 C {lab_pin.sym} 920 0 0 0 {name=l103 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=MN4_IP W=12 L=0.15 nf=6 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=MN4_IP W=12 L=0.15 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -276,7 +277,7 @@ C {lab_pin.sym} 1020 -30 0 0 {name=l104 sig_type=std_logic lab=LOI_P}
 C {lab_pin.sym} 980 0 0 0 {name=l105 sig_type=std_logic lab=x3_ip}
 C {lab_pin.sym} 1020 30 0 0 {name=l106 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1020 0 0 0 {name=l107 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 0 0 0 {name=MP4_IP W=30 L=0.15 nf=6 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1100 0 0 0 {name=MP4_IP W=30 L=0.15 nf=3 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -310,7 +311,7 @@ C {lab_pin.sym} 320 370 0 0 {name=l123 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 280 400 0 0 {name=l124 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 320 430 0 0 {name=l125 sig_type=std_logic lab=g_in}
 C {lab_pin.sym} 320 400 0 0 {name=l126 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 400 0 0 {name=MN1_IN W=24 L=0.15 nf=12 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 400 0 0 {name=MN1_IN W=24 L=0.15 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -318,7 +319,7 @@ C {lab_pin.sym} 420 370 0 0 {name=l127 sig_type=std_logic lab=x1_in}
 C {lab_pin.sym} 380 400 0 0 {name=l128 sig_type=std_logic lab=g_in}
 C {lab_pin.sym} 420 430 0 0 {name=l129 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 400 0 0 {name=l130 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 400 0 0 {name=MP1_IN W=72 L=0.35 nf=12 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 400 0 0 {name=MP1_IN W=72 L=0.35 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -326,7 +327,7 @@ C {lab_pin.sym} 520 370 0 0 {name=l131 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 480 400 0 0 {name=l132 sig_type=std_logic lab=g_in}
 C {lab_pin.sym} 520 430 0 0 {name=l133 sig_type=std_logic lab=x1_in}
 C {lab_pin.sym} 520 400 0 0 {name=l134 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 400 0 0 {name=MN2_IN W=12 L=0.15 nf=6 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 400 0 0 {name=MN2_IN W=12 L=0.15 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -334,7 +335,7 @@ C {lab_pin.sym} 620 370 0 0 {name=l135 sig_type=std_logic lab=x2_in}
 C {lab_pin.sym} 580 400 0 0 {name=l136 sig_type=std_logic lab=x1_in}
 C {lab_pin.sym} 620 430 0 0 {name=l137 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 400 0 0 {name=l138 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 400 0 0 {name=MP2_IN W=36 L=0.35 nf=6 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 400 0 0 {name=MP2_IN W=36 L=0.35 nf=3 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -342,7 +343,7 @@ C {lab_pin.sym} 720 370 0 0 {name=l139 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 680 400 0 0 {name=l140 sig_type=std_logic lab=x1_in}
 C {lab_pin.sym} 720 430 0 0 {name=l141 sig_type=std_logic lab=x2_in}
 C {lab_pin.sym} 720 400 0 0 {name=l142 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 800 400 0 0 {name=MN3_IN W=6 L=0.15 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 800 400 0 0 {name=MN3_IN W=6 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -350,7 +351,7 @@ C {lab_pin.sym} 820 370 0 0 {name=l143 sig_type=std_logic lab=x3_in}
 C {lab_pin.sym} 780 400 0 0 {name=l144 sig_type=std_logic lab=x2_in}
 C {lab_pin.sym} 820 430 0 0 {name=l145 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 400 0 0 {name=l146 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 900 400 0 0 {name=MP3_IN W=15 L=0.15 nf=3 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 900 400 0 0 {name=MP3_IN W=15 L=0.15 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -358,7 +359,7 @@ C {lab_pin.sym} 920 370 0 0 {name=l147 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 880 400 0 0 {name=l148 sig_type=std_logic lab=x2_in}
 C {lab_pin.sym} 920 430 0 0 {name=l149 sig_type=std_logic lab=x3_in}
 C {lab_pin.sym} 920 400 0 0 {name=l150 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 400 0 0 {name=MN4_IN W=12 L=0.15 nf=6 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1000 400 0 0 {name=MN4_IN W=12 L=0.15 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -366,7 +367,7 @@ C {lab_pin.sym} 1020 370 0 0 {name=l151 sig_type=std_logic lab=LOI_N}
 C {lab_pin.sym} 980 400 0 0 {name=l152 sig_type=std_logic lab=x3_in}
 C {lab_pin.sym} 1020 430 0 0 {name=l153 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1020 400 0 0 {name=l154 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 400 0 0 {name=MP4_IN W=30 L=0.15 nf=6 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1100 400 0 0 {name=MP4_IN W=30 L=0.15 nf=3 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -400,7 +401,7 @@ C {lab_pin.sym} 320 770 0 0 {name=l170 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 280 800 0 0 {name=l171 sig_type=std_logic lab=test_b}
 C {lab_pin.sym} 320 830 0 0 {name=l172 sig_type=std_logic lab=g_qp}
 C {lab_pin.sym} 320 800 0 0 {name=l173 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 800 0 0 {name=MN1_QP W=24 L=0.15 nf=12 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 800 0 0 {name=MN1_QP W=24 L=0.15 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -408,7 +409,7 @@ C {lab_pin.sym} 420 770 0 0 {name=l174 sig_type=std_logic lab=x1_qp}
 C {lab_pin.sym} 380 800 0 0 {name=l175 sig_type=std_logic lab=g_qp}
 C {lab_pin.sym} 420 830 0 0 {name=l176 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 800 0 0 {name=l177 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 800 0 0 {name=MP1_QP W=72 L=0.35 nf=12 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 800 0 0 {name=MP1_QP W=72 L=0.35 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -416,7 +417,7 @@ C {lab_pin.sym} 520 770 0 0 {name=l178 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 480 800 0 0 {name=l179 sig_type=std_logic lab=g_qp}
 C {lab_pin.sym} 520 830 0 0 {name=l180 sig_type=std_logic lab=x1_qp}
 C {lab_pin.sym} 520 800 0 0 {name=l181 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 800 0 0 {name=MN2_QP W=12 L=0.15 nf=6 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 800 0 0 {name=MN2_QP W=12 L=0.15 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -424,7 +425,7 @@ C {lab_pin.sym} 620 770 0 0 {name=l182 sig_type=std_logic lab=x2_qp}
 C {lab_pin.sym} 580 800 0 0 {name=l183 sig_type=std_logic lab=x1_qp}
 C {lab_pin.sym} 620 830 0 0 {name=l184 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 800 0 0 {name=l185 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 800 0 0 {name=MP2_QP W=36 L=0.35 nf=6 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 800 0 0 {name=MP2_QP W=36 L=0.35 nf=3 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -432,7 +433,7 @@ C {lab_pin.sym} 720 770 0 0 {name=l186 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 680 800 0 0 {name=l187 sig_type=std_logic lab=x1_qp}
 C {lab_pin.sym} 720 830 0 0 {name=l188 sig_type=std_logic lab=x2_qp}
 C {lab_pin.sym} 720 800 0 0 {name=l189 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 800 800 0 0 {name=MN3_QP W=6 L=0.15 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 800 800 0 0 {name=MN3_QP W=6 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -440,7 +441,7 @@ C {lab_pin.sym} 820 770 0 0 {name=l190 sig_type=std_logic lab=x3_qp}
 C {lab_pin.sym} 780 800 0 0 {name=l191 sig_type=std_logic lab=x2_qp}
 C {lab_pin.sym} 820 830 0 0 {name=l192 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 800 0 0 {name=l193 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 900 800 0 0 {name=MP3_QP W=15 L=0.15 nf=3 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 900 800 0 0 {name=MP3_QP W=15 L=0.15 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -448,7 +449,7 @@ C {lab_pin.sym} 920 770 0 0 {name=l194 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 880 800 0 0 {name=l195 sig_type=std_logic lab=x2_qp}
 C {lab_pin.sym} 920 830 0 0 {name=l196 sig_type=std_logic lab=x3_qp}
 C {lab_pin.sym} 920 800 0 0 {name=l197 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 800 0 0 {name=MN4_QP W=12 L=0.15 nf=6 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1000 800 0 0 {name=MN4_QP W=12 L=0.15 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -456,7 +457,7 @@ C {lab_pin.sym} 1020 770 0 0 {name=l198 sig_type=std_logic lab=LOQ_P}
 C {lab_pin.sym} 980 800 0 0 {name=l199 sig_type=std_logic lab=x3_qp}
 C {lab_pin.sym} 1020 830 0 0 {name=l200 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1020 800 0 0 {name=l201 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 800 0 0 {name=MP4_QP W=30 L=0.15 nf=6 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1100 800 0 0 {name=MP4_QP W=30 L=0.15 nf=3 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -490,7 +491,7 @@ C {lab_pin.sym} 320 1170 0 0 {name=l217 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 280 1200 0 0 {name=l218 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 320 1230 0 0 {name=l219 sig_type=std_logic lab=g_qn}
 C {lab_pin.sym} 320 1200 0 0 {name=l220 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 1200 0 0 {name=MN1_QN W=24 L=0.15 nf=12 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 1200 0 0 {name=MN1_QN W=24 L=0.15 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -498,7 +499,7 @@ C {lab_pin.sym} 420 1170 0 0 {name=l221 sig_type=std_logic lab=x1_qn}
 C {lab_pin.sym} 380 1200 0 0 {name=l222 sig_type=std_logic lab=g_qn}
 C {lab_pin.sym} 420 1230 0 0 {name=l223 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 1200 0 0 {name=l224 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 1200 0 0 {name=MP1_QN W=72 L=0.35 nf=12 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 1200 0 0 {name=MP1_QN W=72 L=0.35 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -506,7 +507,7 @@ C {lab_pin.sym} 520 1170 0 0 {name=l225 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 480 1200 0 0 {name=l226 sig_type=std_logic lab=g_qn}
 C {lab_pin.sym} 520 1230 0 0 {name=l227 sig_type=std_logic lab=x1_qn}
 C {lab_pin.sym} 520 1200 0 0 {name=l228 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 1200 0 0 {name=MN2_QN W=12 L=0.15 nf=6 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 1200 0 0 {name=MN2_QN W=12 L=0.15 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -514,7 +515,7 @@ C {lab_pin.sym} 620 1170 0 0 {name=l229 sig_type=std_logic lab=x2_qn}
 C {lab_pin.sym} 580 1200 0 0 {name=l230 sig_type=std_logic lab=x1_qn}
 C {lab_pin.sym} 620 1230 0 0 {name=l231 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 1200 0 0 {name=l232 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 1200 0 0 {name=MP2_QN W=36 L=0.35 nf=6 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 1200 0 0 {name=MP2_QN W=36 L=0.35 nf=3 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -522,7 +523,7 @@ C {lab_pin.sym} 720 1170 0 0 {name=l233 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 680 1200 0 0 {name=l234 sig_type=std_logic lab=x1_qn}
 C {lab_pin.sym} 720 1230 0 0 {name=l235 sig_type=std_logic lab=x2_qn}
 C {lab_pin.sym} 720 1200 0 0 {name=l236 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1200 0 0 {name=MN3_QN W=6 L=0.15 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 800 1200 0 0 {name=MN3_QN W=6 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -530,7 +531,7 @@ C {lab_pin.sym} 820 1170 0 0 {name=l237 sig_type=std_logic lab=x3_qn}
 C {lab_pin.sym} 780 1200 0 0 {name=l238 sig_type=std_logic lab=x2_qn}
 C {lab_pin.sym} 820 1230 0 0 {name=l239 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 1200 0 0 {name=l240 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 900 1200 0 0 {name=MP3_QN W=15 L=0.15 nf=3 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 900 1200 0 0 {name=MP3_QN W=15 L=0.15 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -538,7 +539,7 @@ C {lab_pin.sym} 920 1170 0 0 {name=l241 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 880 1200 0 0 {name=l242 sig_type=std_logic lab=x2_qn}
 C {lab_pin.sym} 920 1230 0 0 {name=l243 sig_type=std_logic lab=x3_qn}
 C {lab_pin.sym} 920 1200 0 0 {name=l244 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 1200 0 0 {name=MN4_QN W=12 L=0.15 nf=6 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1200 0 0 {name=MN4_QN W=12 L=0.15 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -546,7 +547,7 @@ C {lab_pin.sym} 1020 1170 0 0 {name=l245 sig_type=std_logic lab=LOQ_N}
 C {lab_pin.sym} 980 1200 0 0 {name=l246 sig_type=std_logic lab=x3_qn}
 C {lab_pin.sym} 1020 1230 0 0 {name=l247 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1020 1200 0 0 {name=l248 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 1200 0 0 {name=MP4_QN W=30 L=0.15 nf=6 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1100 1200 0 0 {name=MP4_QN W=30 L=0.15 nf=3 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
