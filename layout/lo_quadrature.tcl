@@ -8,14 +8,14 @@ set bias_res_length 19        ;# res_high_po_0p35
 array set device {
     MHN {nfet_01v8 1 1 0.15}
     MHP {pfet_01v8 1 1 0.15}
-    MN1 {nfet_01v8_lvt 24 12 0.15}
-    MP1 {pfet_01v8_lvt 72 12 0.35}
-    MN2 {nfet_01v8_lvt 12 6 0.15}
-    MP2 {pfet_01v8_lvt 36 6 0.35}
-    MN3 {nfet_01v8 6 2 0.15}
-    MP3 {pfet_01v8 15 3 0.15}
-    MN4 {nfet_01v8 12 6 0.15}
-    MP4 {pfet_01v8 30 6 0.15}
+    MN1 {nfet_01v8_lvt 24 4 0.15}
+    MP1 {pfet_01v8_lvt 72 6 0.35}
+    MN2 {nfet_01v8_lvt 12 2 0.15}
+    MP2 {pfet_01v8_lvt 36 3 0.35}
+    MN3 {nfet_01v8 6 1 0.15}
+    MP3 {pfet_01v8 15 2 0.15}
+    MN4 {nfet_01v8 12 2 0.15}
+    MP4 {pfet_01v8 30 3 0.15}
     MTN {nfet_01v8 1 1 0.15}
     MTP {pfet_01v8 2 1 0.15}
 }
@@ -95,16 +95,31 @@ proc pin {name layer x1 y1 x2 y2 index} {
 }
 
 # MOS ROWS
+# Sized for the 6 um nfet and 12 um pfet fingers
 set nfet_bottom 20.0         ;# nfet diffusions start here
-set pfet_top 31.5            ;# pfet diffusions end here
+set pfet_top 40.5            ;# pfet diffusions end here
 set vss_y 19.0
-set vdd_y 32.4
+set vdd_y 41.4
 set spine_bottom 19.61
-set spine_top 31.935
+set spine_top 40.935
+set well_bottom 27.9
+set well_top 42.0
+
+# Contact to contact; short fingers are stretched to 0.54 in mos
+proc finger_pitch {fingers length} {
+    if {$fingers > 1} { set length [expr {max($length, 0.25)}] }
+    return [expr {$length + 0.29}]
+}
+
+proc half_width {name} {
+    global device
+    lassign $device($name) model width fingers length
+    return [expr {$fingers * [finger_pitch $fingers $length] / 2.0}]
+}
 
 # Places one device of the table centred on x, raised by lift, and returns
 # {pitch first_column gate_pad_bottom gate_pad_top source_via drain_via}.
-# Pitches and gate pad offsets are those the kit generator draws for these lengths.
+# Gate pad offsets are those the kit generator draws.
 # Even columns are sources, as in the schematic's as/ad, so a source is outermost.
 proc mos {name x {lift 0}} {
     global device nfet_bottom pfet_top
@@ -112,14 +127,12 @@ proc mos {name x {lift 0}} {
     set top [expr {$pfet_top + $lift}]
     lassign $device($name) model width fingers length
     set w [expr {double($width) / $fingers}]
-    set cell [kitcell $model w $w l $length nf $fingers guard 0]
-    if {$fingers == 1} {
-        set pitch 0.44
-    } elseif {$length < 0.185} {
-        set pitch 0.48
-    } else {
-        set pitch [expr {$length + 0.29}]
-    }
+
+    # The generator alternates top and bottom gate contacts on fingers shorter
+    # than 0.26. min_allc 0 keeps both on every finger, and min_effl 0.25 widens
+    # the pitch so that neighbouring poly pads stay 0.21 apart.
+    set cell [kitcell $model w $w l $length nf $fingers guard 0 min_allc 0 min_effl 0.25]
+    set pitch [finger_pitch $fingers $length]
     set first [expr {$x - $fingers * $pitch / 2.0}]
     if {[string index $model 0] eq "n"} {
         set y [expr {$bottom + $w / 2.0}]
@@ -134,19 +147,14 @@ proc mos {name x {lift 0}} {
     return [list $pitch $first {*}$pads {*}$vias]
 }
 
-# Gate straps to the spine, sources to the rail, drains on a metal2 bus.
-# Returns {drain_bus_y first_drain_x last_drain_x}.
+# Both gate pad rows strapped to the spine, sources to the rail, a via on
+# every drain. Returns {drain_via_y drain_columns}.
 proc mos_wire {name x spine rail} {
     global device
     lassign $device($name) model width fingers length
     lassign [mos $name $x] pitch first pad_bottom pad_top source_y drain_y
-    set interleaved [expr {$fingers > 1 && $length < 0.26}]
-    foreach pad [list $pad_bottom $pad_top] parity {0 1} {
-        set last -1
-        for {set f 0} {$f < $fingers} {incr f} {
-            if {!$interleaved || $f % 2 == $parity} { set last $f }
-        }
-        set right [expr {$first + ($last + 0.5) * $pitch + 0.16}]
+    set right [expr {$first + ($fingers - 0.5) * $pitch + 0.16}]
+    foreach pad [list $pad_bottom $pad_top] {
         hwire m1 $pad [expr {$spine - 0.15}] $right 0.23
     }
     for {set c 0} {$c <= $fingers} {incr c 2} {
@@ -155,13 +163,13 @@ proc mos_wire {name x spine rail} {
         vwire m2 $cx $source_y $rail 0.32
         via1 $cx $rail
     }
+    set drains {}
     for {set c 1} {$c <= $fingers} {incr c 2} {
-        via1 [expr {$first + $c * $pitch}] $drain_y
+        set cx [expr {$first + $c * $pitch}]
+        via1 $cx $drain_y
+        lappend drains $cx
     }
-    set d0 [expr {$first + $pitch}]
-    set d1 [expr {$first + (2 * (($fingers - 1) / 2) + 1) * $pitch}]
-    hwire m2 $drain_y [expr {$d0 - 0.16}] [expr {$d1 + 0.16}] 0.32
-    return [list $drain_y $d0 $d1]
+    return [list $drain_y $drains]
 }
 
 proc spine {x} {
@@ -169,30 +177,34 @@ proc spine {x} {
     vwire m1 $x $spine_bottom $spine_top 0.3
 }
 
-# Inverter on its input spine; the nfet drain bus runs on to x_out, where
-# the next spine or the output riser takes it
-proc inverter {nfet pfet x spine x_out} {
+# Inverter on its input spine. Both drain buses span the drains of both
+# devices, so every link lands on each. Returns {nfet_bus pfet_bus bus_right}.
+proc inverter {nfet pfet x spine} {
     global vss_y vdd_y
-    lassign [mos_wire $nfet $x $spine $vss_y] nbus first last
-    lassign [mos_wire $pfet $x $spine $vdd_y] pbus
-    foreach link [lsort -unique [list $first $last]] {
+    lassign [mos_wire $nfet $x $spine $vss_y] nbus ndrains
+    lassign [mos_wire $pfet $x $spine $vdd_y] pbus pdrains
+    set drains [lsort -real [concat $ndrains $pdrains]]
+    set left [expr {[lindex $drains 0] - 0.16}]
+    set right [expr {[lindex $drains end] + 0.16}]
+    hwire m2 $nbus $left $right 0.32
+    hwire m2 $pbus $left $right 0.32
+    foreach link [lsort -unique -real [list [lindex $ndrains 0] [lindex $ndrains end]]] {
         vwire m2 $link [expr {$nbus - 0.16}] [expr {$pbus + 0.16}] 0.32
     }
     spine $spine
-    hwire m2 $nbus $last [expr {$x_out + 0.16}] 0.32
-    return [list $nbus $pbus]
+    return [list $nbus $pbus $right]
 }
 
 # CHAIN
 set chain_width 25.5
-set chain_top 33.3
+set chain_top 42.3
 set cc_x 8.7                 ;# top-plate centre, where the filter riser lands
 set cc_bottom 0.5
 set g_x 2.3
 set hold_x 1.2
 set output_x 24.54
-set test_y 23.7
-set test_b_y 24.6
+set test_y 26.7
+set test_b_y 27.6
 
 load lo_chain -silent
 
@@ -216,7 +228,7 @@ via1 $g_x [expr {$spine_bottom + 0.16}]
 # Rails and well
 tap p 0 [expr {$vss_y - 0.2}] $chain_width [expr {$vss_y + 0.2}]
 tap n 0 [expr {$vdd_y - 0.2}] $chain_width [expr {$vdd_y + 0.2}]
-rect nwell 0 24.9 $chain_width 33.0
+rect nwell 0 $well_bottom $chain_width $well_top
 
 # Hold pair; its gates are tied by chain type at the top level, and every
 # gate pad is widened because a lone pad is under the metal1 minimum area
@@ -237,21 +249,22 @@ foreach {source drain rail} [list $nsource $ndrain $vss_y $psource $pdrain $vdd_
 }
 
 # Inverters, each spine 0.8 clear of the wider device
-set spine1 $g_x
-set x1 [expr {$spine1 + 0.8 + 3.84}]
-set spine2 [expr {$x1 + 3.84 + 0.8}]
-set x2 [expr {$spine2 + 0.8 + 1.92}]
-set spine3 [expr {$x2 + 1.92 + 0.8}]
-set x3 [expr {$spine3 + 0.8 + 0.72}]
-set spine4 [expr {$x3 + 0.72 + 0.8}]
-set x4 [expr {$spine4 + 0.8 + 1.44}]
-foreach {nfet pfet x spine next} [list MN1 MP1 $x1 $spine1 $spine2 MN2 MP2 $x2 $spine2 $spine3 \
-        MN3 MP3 $x3 $spine3 $spine4 MN4 MP4 $x4 $spine4 $output_x] {
-    lassign [inverter $nfet $pfet $x $spine $next] nbus pbus
-    if {$next != $output_x} { via1 $next $nbus }
+set spine $g_x
+set spines {}
+foreach {nfet pfet} {MN1 MP1 MN2 MP2 MN3 MP3 MN4 MP4} {
+    set half [expr {max([half_width $nfet], [half_width $pfet])}]
+    set x [expr {$spine + 0.8 + $half}]
+    lassign [inverter $nfet $pfet $x $spine] nbus pbus bus_right
+    lappend spines $spine
+    set spine [expr {$x + $half + 0.8}]
+    if {$nfet ne "MN4"} {
+        hwire m2 $nbus $bus_right [expr {$spine + 0.16}] 0.32
+        via1 $spine $nbus
+    }
 }
 
 # x1 to the feedback resistor
+set spine2 [lindex $spines 1]
 set rb_right [expr {$rb_left + $rb_span - 1.05}]
 set x1_y 18.1
 hwire m1 $x1_y [expr {$spine2 - 0.16}] [expr {$rb_right + 0.16}] 0.3
@@ -260,8 +273,8 @@ via1 $spine2 $x1_y
 vwire m2 $spine2 $x1_y [expr {$spine_bottom + 0.32}] 0.32
 via1 $spine2 [expr {$spine_bottom + 0.16}]
 
-# Output riser
-hwire m2 $pbus [expr {$x4 + 0.96}] [expr {$output_x + 0.25}] 0.32
+# Output riser from the last pfet bus
+hwire m2 $pbus $bus_right [expr {$output_x + 0.25}] 0.32
 vwire m2 $output_x [expr {$pbus - 0.16}] $chain_top 0.5
 
 # HOLD TIES
@@ -269,16 +282,18 @@ vwire m2 $output_x [expr {$pbus - 0.16}] $chain_top 0.5
 # the I- and Q- chains pull g down from TEST and keep the pfet as the dummy.
 load hold_tie_p -silent
 rect m1 [expr {$hold_x - 0.145}] [expr {$vss_y + 0.25}] [expr {$hold_x + 0.145}] [expr {$nfet_bottom - 0.16}]
-rect m1 [expr {$hold_x - 0.16}] 29.7 [expr {$hold_x + 0.16}] 30.295
-via1 $hold_x 29.86
-via2 $hold_x 29.86
-vwire m3 $hold_x [expr {$test_b_y - 0.2}] 30.1 0.4
+set tie_y [expr {$ppad_bottom - 0.32}]
+rect m1 [expr {$hold_x - 0.16}] [expr {$tie_y - 0.16}] [expr {$hold_x + 0.16}] [expr {$ppad_bottom + 0.115}]
+via1 $hold_x $tie_y
+via2 $hold_x $tie_y
+vwire m3 $hold_x [expr {$test_b_y - 0.2}] [expr {$tie_y + 0.24}] 0.4
 
 load hold_tie_n -silent
-rect m1 [expr {$hold_x - 0.16}] 21.16 [expr {$hold_x + 0.16}] 21.82
-via1 $hold_x 21.66
-via2 $hold_x 21.66
-vwire m3 $hold_x 21.4 [expr {$test_y + 0.2}] 0.4
+set tie_y [expr {$npad_top + 0.385}]
+rect m1 [expr {$hold_x - 0.16}] [expr {$npad_top - 0.115}] [expr {$hold_x + 0.16}] [expr {$tie_y + 0.16}]
+via1 $hold_x $tie_y
+via2 $hold_x $tie_y
+vwire m3 $hold_x [expr {$tie_y - 0.26}] [expr {$test_y + 0.2}] 0.4
 rect m1 [expr {$hold_x - 0.145}] [expr {$pfet_top + 0.205}] [expr {$hold_x + 0.145}] [expr {$vdd_y - 0.25}]
 
 # FILTER
@@ -449,7 +464,7 @@ set test_spine [expr {$test_x - 1.02}]
 set test_right [expr {$test_x + 2.5}]
 tap p $chains_right [expr {$chain_y + $vss_y - 0.2}] $test_right [expr {$chain_y + $vss_y + 0.2}]
 tap n $chains_right [expr {$chain_y + $vdd_y - 0.2}] $test_right [expr {$chain_y + $vdd_y + 0.2}]
-rect nwell [expr {$chain_x - 0.5}] [expr {$chain_y + 24.9}] [expr {$test_right + 0.5}] [expr {$chain_y + 33.0}]
+rect nwell [expr {$chain_x - 0.5}] [expr {$chain_y + $well_bottom}] [expr {$test_right + 0.5}] [expr {$chain_y + $well_top}]
 lassign [mos MTN $test_x $chain_y] - - npad_bottom npad_top nsource ndrain
 lassign [mos MTP $test_x $chain_y] - - ppad_bottom ppad_top psource pdrain
 hwire m1 $npad_bottom [expr {$test_x - 0.3}] [expr {$test_x + 0.3}] 0.23
