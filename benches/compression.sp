@@ -1,6 +1,6 @@
 downconverter: output 1 dB compression at the highest gain state
 * IF at LO + 20 MHz, stepped from -50 to -20 dBm available, one transient a level. TEST is released at
-* t = 0 in each, the baseband settles within 60 ns, and one 20 MHz period is read. The balun and I-mixer
+* t = 0 in each, the baseband settles within 40 ns, and one 20 MHz period is read. The balun and I-mixer
 * outputs are kept too, to tell which stage compresses first.
 
 .include $ROOT/spice/downconverter.spice
@@ -8,7 +8,7 @@ downconverter: output 1 dB compression at the highest gain state
 
 .param flo=2.45e9 fif=20e6 prf_dbm=-50
 .param emf={sqrt(8*50*1e-3*pwr(10, prf_dbm/10))}
-.param settle=60n window=50n
+.param settle=40n window=50n
 .csparam flo={flo}
 .csparam fif={fif}
 .csparam settle={settle}
