@@ -56,21 +56,17 @@ proc hwire {layer y x1 x2 w} { rect $layer $x1 [expr {$y - $w / 2.0}] $x2 [expr 
 proc tap {kind x1 y1 x2 y2} {
     set diff [expr {$kind eq "p" ? "psd" : "nsd"}]
     set cont [expr {$kind eq "p" ? "psc" : "nsc"}]
+    # a strip along x or along y: centre line c, ends e1 and e2
     if {$x2 - $x1 > $y2 - $y1} {
-        set y [expr {($y1 + $y2) / 2.0}]
-        hwire $diff $y $x1 $x2 0.41
-        hwire m1 $y [expr {$x1 - 0.1}] [expr {$x2 + 0.1}] 0.6
-        hwire li $y $x1 $x2 0.17
-        hwire $cont $y [expr {$x1 + 0.3}] [expr {$x2 - 0.3}] 0.17
-        hwire mcon $y [expr {$x1 + 0.3}] [expr {$x2 - 0.3}] 0.17
+        set draw hwire; set c [expr {($y1 + $y2) / 2.0}]; set e1 $x1; set e2 $x2
     } else {
-        set x [expr {($x1 + $x2) / 2.0}]
-        vwire $diff $x $y1 $y2 0.41
-        vwire m1 $x [expr {$y1 - 0.1}] [expr {$y2 + 0.1}] 0.6
-        vwire li $x $y1 $y2 0.17
-        vwire $cont $x [expr {$y1 + 0.3}] [expr {$y2 - 0.3}] 0.17
-        vwire mcon $x [expr {$y1 + 0.3}] [expr {$y2 - 0.3}] 0.17
+        set draw vwire; set c [expr {($x1 + $x2) / 2.0}]; set e1 $y1; set e2 $y2
     }
+    $draw $diff $c $e1 $e2 0.41
+    $draw m1 $c [expr {$e1 - 0.1}] [expr {$e2 + 0.1}] 0.6
+    $draw li $c $e1 $e2 0.17
+    $draw $cont $c [expr {$e1 + 0.3}] [expr {$e2 - 0.3}] 0.17
+    $draw mcon $c [expr {$e1 + 0.3}] [expr {$e2 - 0.3}] 0.17
 }
 
 # Kit device cells, one for each parameter set
@@ -390,6 +386,19 @@ foreach phase $slots {
 # Top plates leave in metal4 left of centre, bottom plates in metal3 right of centre.
 set c1_cell [kitcell cap_mim_m3_1 w $stage1_cap l $stage1_cap]
 set c2_cell [kitcell cap_mim_m3_1 w $stage2_cap l $stage2_cap]
+# One capacitor: top plate in metal4 at top_x up to its line, bottom plate in metal3 at bottom_x
+# down to its line; a dummy's plates go to the nearest shield.
+proc cap_slot {cell origin cy half top_x top top_shields top_near bottom_x bottom bottom_shields bottom_near} {
+    place $cell $origin $cy
+    set y [target $top $top_shields $top_near]
+    vwire m4 $top_x [expr {$cy + $half - 1.0}] [expr {$y + 0.25}] 1.0
+    via3 $top_x $y
+    via2 $top_x $y
+    set y [target $bottom $bottom_shields $bottom_near]
+    vwire m3 $bottom_x [expr {$y - 0.25}] [expr {$cy - $half + 0.4}] 1.0
+    via2 $bottom_x $y
+}
+
 set j 0
 foreach phase $slots {
     set origin [expr {$c_left + $j * $c_pitch}]
@@ -400,27 +409,10 @@ foreach phase $slots {
         set top1 a_$phase; set bottom1 $stage1_cap_bottom($phase)
         set top2 b_$phase; set bottom2 $stage2_cap_bottom($phase)
     }
-    place $c1_cell $origin $row_x_y
-    set x [expr {$plate - 3.0}]
-    set y [target $top1 $a_shields [expr {$a_y0 + 4.0}]]
-    vwire m4 $x [expr {$row_x_y + $c1_half - 1.0}] [expr {$y + 0.25}] 1.0
-    via3 $x $y
-    via2 $x $y
-    set x [expr {$plate + 3.0}]
-    set y [target $bottom1 $in_shields $row_x_y]
-    vwire m3 $x [expr {$y - 0.25}] [expr {$row_x_y - $c1_half + 0.4}] 1.0
-    via2 $x $y
-
-    place $c2_cell $origin $c2_y
-    set x [expr {$plate - 1.5}]
-    set y [target $top2 $b_shields [expr {$b_y0 + 2.5}]]
-    vwire m4 $x [expr {$c2_y + $c2_half - 1.0}] [expr {$y + 0.25}] 1.0
-    via3 $x $y
-    via2 $x $y
-    set x [expr {$plate + 3.0}]
-    set y [target $bottom2 $a_shields $string_y]
-    vwire m3 $x [expr {$y - 0.25}] [expr {$c2_y - $c2_half + 0.4}] 1.0
-    via2 $x $y
+    cap_slot $c1_cell $origin $row_x_y $c1_half [expr {$plate - 3.0}] \
+        $top1 $a_shields [expr {$a_y0 + 4.0}] [expr {$plate + 3.0}] $bottom1 $in_shields $row_x_y
+    cap_slot $c2_cell $origin $c2_y $c2_half [expr {$plate - 1.5}] \
+        $top2 $b_shields [expr {$b_y0 + 2.5}] [expr {$plate + 3.0}] $bottom2 $a_shields $string_y
     incr j
 }
 
