@@ -90,3 +90,16 @@ times as much. Enlarging only the bleed reference (Mpull, Mpdiode) left 1.41 dB;
 wider at four times the current gave 0.80 dB, and both together 0.68 dB. The replica and the bleed
 reference are now four times wider, and the bias block sends 0.4 mA to each mixer. The 20-sample run then
 gave 27.1 dB worst, with the gain unchanged at 31.15 dB and the power at 90.6 mW at tt.
+
+Extracted LO block too slow for CI
+----------------------------------
+The first drawing of the LO chains used many narrow fingers (222 MOS in the extraction, each gate finger
+contacted at one end). With that extraction in every channel bench, the full ``signoff run`` of both
+configurations took 68 minutes on 8 cores, against a budget of 30: ngspice's step count in the transients
+rose about six times, held down by the many small gate and wire capacitances at the fast chain nodes.
+Two changes brought it back. The chains were redrawn with fewer, wider fingers (102 extracted MOS, every
+gate finger contacted at both ends so that the gate resistance did not rise), and the transient benches
+cap the step at 10 ps and settle for 30 to 40 ns instead of 60 to 100 ns, each change checked against the
+longer run (the quadrature phase moved by at most 0.014 degrees, the compression point by under
+0.05 dB). The extracted phase error rose from 0.76 to 1.10 degrees worst (``lo_quadrature``,
+ss_hot, 2.50 GHz), within the 3-degree row.

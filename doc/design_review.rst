@@ -4,8 +4,10 @@ Design review
 The plan was reviewed before any circuit was drawn, by reviewers who saw only the requirements and the plan
 and worked each case by hand. A second reading of the plan against the requirements added R10. Each finding
 below was fixed in the plan, and the last column names the run that now covers it, with what that run gave.
-Figures come from schematic simulation. "Full run" is ``signoff run signoff/downconverter.toml`` at the five
-locked corners.
+Figures come from the full run of this release, ``make signoff``: ``signoff run`` on
+``signoff/downconverter.toml`` at the five locked corners, with the balun, mixers, VGAs and bias as
+schematics and lo_quadrature as its extracted layout, and on ``signoff/lo_quadrature.toml``. Figures
+that come from another run name it.
 
 .. list-table::
    :header-rows: 1
@@ -23,48 +25,51 @@ locked corners.
      - Balun load near 150 ohm, pole budgeted at 4.5 GHz or above, gain taken at 2.47 GHz and VGA state 3
        raised to +3 dB.
      - ``input_match`` prints the balun's gain, pole and tilt, loaded by both mixers, at every corner: 14.9 dB
-       and 6.0 GHz at tt, 15.5 dB and 5.3 GHz at ss_hot. ``conversion`` gives 24.2 dB at ss_hot_lowrc. The pole
+       and 5.9 GHz at tt, 15.6 dB and 5.2 GHz at ss_hot. ``conversion`` gives 24.55 dB at ss_hot_lowrc. The pole
        needed neutralization of the mixers' Miller load (see the design failure notes).
    * - R2
      - 370 ohm with 1.5 pF is 287 MHz, not 250, and with the kit's spread ff_cold reaches 386 to 392 MHz.
      - high
      - The RC product on each mixer output, 0.63 ns counting all capacitance, is the controlling number.
-     - ``gain_steps`` prints the mixer output's RC product: 0.636 ns at tt, 0.49 ns (ff_cold) to 0.80 ns
-       (ss_hot). ``bandwidth`` at every corner in the full run: 186.7 MHz (ss_hot) to 342.4 MHz
+     - ``gain_steps`` prints the mixer output's RC product: 0.637 ns at tt, 0.49 ns (ff_cold) to 0.80 ns
+       (ss_hot). ``bandwidth`` at every corner in the full run: 187.6 MHz (ss_hot) to 343.8 MHz
        (ss_hot_lowrc).
    * - R3
      - The balun pole tilts the converted response, so the two sidebands have different corners and a
        one-sided sweep can miss either limit.
      - high
      - Tilt held within 0.3 dB over LO +/- 380 MHz, and bandwidth printed and judged for each sideband.
-     - ``bandwidth`` prints both sidebands: 237.2 and 263.0 MHz at tt. ``input_match`` puts the balun tilt
-       at 0.23 to 0.29 dB over the five corners.
+     - ``bandwidth`` prints both sidebands: 240.6 and 262.5 MHz at tt. ``input_match`` puts the balun tilt
+       at 0.23 to 0.30 dB over the five corners.
    * - R4
      - Slow transistors with low passives at 85 C and 1.62 V lose about 5 dB, and no locked corner had it.
      - high
      - Corner ss_hot_lowrc added, typical gain budgeted at 26 dB or more.
-     - ``conversion`` in the full run: 30.5 dB at tt, 24.2 dB at ss_hot_lowrc.
+     - ``conversion`` in the full run: 31.17 dB at tt, 24.55 dB at ss_hot_lowrc.
    * - R5
      - The headroom at ss_cold used nominal resistors, leaving the VGA sinks at their saturation edge.
      - medium
      - Headroom redone with high resistors, sinks sized for 0.15 V, IBIAS shunt 1 Mohm.
-     - ``compression`` at ss_cold: -2.1 dBm, with the VGA compressing first. The operating point of the
-       ``gain_steps`` circuit at ss_cold puts the mixer output at 1.14 V and the VGA sources at 0.30 V.
+     - ``compression`` at ss_cold: -2.21 dBm (I) and -2.16 dBm (Q), with the VGA compressing first. In the
+       first release the operating point of the ``gain_steps`` circuit at ss_cold put the mixer output at
+       1.14 V and the VGA sources at 0.30 V.
    * - R6
      - Transients started with the LO stopped, so a kick through the RF gates decayed over the window and
        read the gain up to 0.56 dB high.
      - medium
      - Every RF-mode transient solves its operating point with TEST at 1 and releases it at t = 0, and each
        bench states its settling time and is run once with the window doubled.
-     - Doubled-window runs at tt: ``conversion`` gain 30.54 to 30.55 dB, ``bandwidth`` 237.2/263.0 to
+     - Doubled-window runs at tt on the first release: ``conversion`` gain 30.54 to 30.55 dB, ``bandwidth`` 237.2/263.0 to
        239.7/265.3 MHz, ``test_mode`` 0.084 to 0.096 dB, ``quadrature`` 0.4464 to 0.4464 degrees at 2.45 GHz;
-       at ss_cold ``compression`` -2.144/-2.149 to -2.136/-2.151 dBm.
+       at ss_cold ``compression`` -2.144/-2.149 to -2.136/-2.151 dBm. In this release the transients settle
+       for 30 to 40 ns with a 10 ps step cap (design failure notes), each change checked against the longer
+       run.
    * - R7
      - With the polyphase Q inputs tied only to each other, the Q half had no DC path.
      - low
      - The Q inputs of the first stage are tied to VSS inside lo_quadrature.
-     - ``quadrature`` solves an operating point before its transient. At tt the held gates sit at 1.447 V and
-       0.087 V and the Q inputs at 0 V.
+     - ``quadrature`` solves an operating point before its transient. At tt on the first release the held
+       gates sat at 1.447 V and 0.087 V and the Q inputs at 0 V.
    * - R8
      - A level crossing could pass a chain whose hold never lets go.
      - low
@@ -76,8 +81,8 @@ locked corners.
      - The plan claimed the mixer sees less relative swing than the VGA at compression.
      - low
      - Claim removed. ``compression`` reports the stage that compresses first.
-     - ``compression`` at ss_cold: at the first level past the 1 dB point the VGA has lost 2.1 dB, the mixer
-       0.09 dB and the balun none.
+     - ``compression`` at ss_cold: at the first level past the 1 dB point the VGA has lost 2.02 dB, the mixer
+       0.12 dB and the balun 0.04 dB of gain (a small rise).
    * - R10
      - The phase rows sit in a configuration of kind models, which simulates the schematic. A layout that
        adds 1.5 degrees through unequal wiring to a 2 degree schematic would still print 2 degrees.
@@ -85,8 +90,9 @@ locked corners.
      - The drawn lo_quadrature gets its own configuration of kind analog, whose quadrature bench runs on the
        extracted netlist at every corner, LO frequency and mismatch sample against the same 3 degree limits.
      - ``signoff run signoff/lo_quadrature.toml``: DRC (KLayout and Magic) and LVS clean, and the phase error
-       of the extracted block alone is at most FULL_LQ_EXT degrees over the five corners and three LO
-       frequencies, against FULL_LQ_SCH on its schematic. The channel configuration simulates the same
+       of the extracted block alone is at most 1.095 degrees (ss_hot, 2.50 GHz) over the five corners and three LO
+       frequencies, against 0.762 degrees on its schematic (``signoff sim signoff/lo_quadrature.toml
+       quadrature --schematic``); ``doc/lo_quadrature.rst`` gives each corner. The channel configuration simulates the same
        extraction in every bench.
 
 Review of the first release
@@ -94,8 +100,8 @@ Review of the first release
 
 The first release was then read as netlists and waveforms, its figures were measured again from the raw
 simulation output, and its blocks were run at cases that no configuration holds. Every locked row held in
-those runs. The findings below were fixed in this release; the figures are from schematic simulation
-except where the lo_quadrature extraction is named.
+those runs. The findings below were fixed in this release; the figures are from the full run described
+above, with lo_quadrature extracted, except where a schematic run is named.
 
 .. list-table::
    :header-rows: 1
@@ -114,8 +120,8 @@ except where the lo_quadrature extraction is named.
      - ``conversion`` runs the tone at LO + 20 MHz and at LO - 20 MHz, and takes the wanted sideband's output
        over the image's output in the same sideband, worse of both sidebands.
      - ``tests/test_conversion.py`` reads the +8/-8 degree case as 17.2 dB. At tt the first release printed
-       51.2 dB; the new measurement gave 46.0 dB on the same circuit and FULL_IRR_TT dB on this release. The
-       20-sample run at tt (locked row) gives FULL_IRR_MM dB worst; it first gave 20.7 dB, which led to the
+       51.2 dB; the new measurement gave 46.0 dB on the same circuit and 45.5 dB on this release. The
+       20-sample run at tt (locked row) gives 26.73 dB worst and 36.2 dB mean; it first gave 20.7 dB, which led to the
        mixer replica change in the design failure notes.
    * - R12
      - The noise bench held the LO static and read at 20 MHz, so it measured the balun's bias filter and gate
@@ -128,7 +134,7 @@ except where the lo_quadrature extraction is named.
        of a square-wave LO. The mixer's RF side is read at the LO rather than at baseband, as the plan had it,
        because at baseband its gate-bias resistors and flicker noise dominate and neither reaches the output
        once the LO switches.
-     - ``noise`` at tt: FULL_NF_LOW to FULL_NF dB DSB, FULL_NF_SSB dB SSB, balun alone 7.07 dB. The largest
+     - ``noise`` at tt: 8.03 to 8.35 dB DSB, 11.36 dB SSB, balun alone 7.07 dB. The largest
        contributors are the balun's CG current sink (32%), its CS device (29%) and the I mixer's RF device
        (8%). ``make review-noise-injection`` puts a 20 MHz tone into the balun's bias filter: the switching
        LO rejects it by 107 dB against the static LO, a figure set by the simulator's tolerance rather than
@@ -140,7 +146,8 @@ except where the lo_quadrature extraction is named.
      - ``test_mode`` also prints the state-3 test-mode gain less the RF-mode gain over the tone at RF_IN
        (project row test_mode_gain, 0 to 4 dB) and the held switch gates' reach toward their rails (project
        row test_mode_hold, at least 90% of VDD).
-     - ``test_mode`` at the locked corners: gain offset FULL_TMG dB, every gate held at 100%. ``make
+     - ``test_mode`` at the locked corners: gain offset 1.14 dB (ff_cold) to 2.60 dB (ss_hot), every gate held at
+       100%. ``make
        review-weak-hold`` runs a copy whose I- pull-down is a minimum pMOS: LOI_N stays at 1.35 V, the gain
        offset still reads 1.89 dB and passes, and test_mode_hold reads 24.9% and fails. The gate is nearly
        all or nothing (0.642 to 0.646 V of hold drive moves LOI_N from 1.74 to 0.09 V), so the gain row
@@ -151,17 +158,18 @@ except where the lo_quadrature extraction is named.
      - medium
      - Project row test_mode_steps_mismatch (20 samples at tt, 0.5 dB), and the output offsets of I and Q in
        RF mode and test mode printed for each sample, without a limit.
-     - ``test_mode`` with 20 samples at tt: step error FULL_TMS dB worst. Output offsets, worst of the
-       samples: FULL_OFFS.
+     - ``test_mode`` with 20 samples at tt: step error 0.073 dB worst. Output offsets over the
+       samples: I -8.5 to +6.4 mV and Q -10.4 to +9.3 mV in RF mode, I -40.8 to +73.2 mV and Q -38.8 to
+       +55.7 mV in test mode.
    * - R15
      - The phase error under mismatch reached 2.67 degrees (worst of 20, 2.40 GHz) at ss, 1.62 V, -40 C with
        low passives, and 1.61 degrees at tt, before any layout wiring.
      - medium
      - The first two inverters of each chain are six times wider, and the filter's R and C are matched
        units. See the design failure notes.
-     - ``quadrature`` with 20 samples, schematic: 0.50 degrees worst at tt and 1.31 degrees at the crossing.
-       With the extracted lo_quadrature: FULL_QMM degrees worst at tt (locked row) and FULL_XQMM degrees at
-       the crossing (``make crossings``).
+     - ``quadrature`` with 20 samples on the schematic, with the chains' final finger counts: 0.46 degrees
+       worst at tt and 1.24 degrees at the crossing. With the extracted lo_quadrature: 0.97 degrees worst
+       at tt (locked row, full run, 2.40 GHz) and 1.58 degrees at the crossing (``make crossings``).
    * - R16
      - Gain was referred to half the source EMF, not to the amplitude measured at RF_IN. At tt it read 0.6 dB
        low.
@@ -173,10 +181,12 @@ except where the lo_quadrature extraction is named.
      - The mixer tail nodes and the polyphase internal nodes carried no wire estimate.
      - low
      - 8 fF on each mixer tail node. The polyphase nodes carry the extracted capacitance of the drawn block.
-     - ``input_match`` at the five corners after the change: balun pole 5.18 to 6.75 GHz and tilt 0.23 to
-       0.31 dB; the tilt at ss_hot is 0.005 dB over the plan's 0.3 dB, and the bandwidth of each sideband,
-       which the tilt threatens, is judged directly. The extraction adds 92 to 95 fF on each stage-1 output,
-       76 to 78 fF on each stage-2 output and 10.4 fF on each switch-gate output.
+     - ``input_match`` at the five corners after the change: balun pole 5.19 to 6.73 GHz and tilt 0.23 to 0.30 dB,
+       and the bandwidth of each sideband, which the tilt threatens, is judged directly. Magic's extraction
+       adds 92 to 95 fF on each stage-1 output, 76 to 78 fF on each stage-2 output, 43 fF on each
+       coupling-capacitor node and 10.6 fF on each switch-gate output. About a quarter of the filter-node
+       figures is metal4 over metal3 inside the MIM capacitors, which Magic counts beside the device model and
+       which is probably not physical, so the extracted phase error errs on the high side.
    * - R18
      - The quadrature bench biased the mixers' RF inputs at 0.9 V instead of the balun's level, left out the
        top-level LO wires, and printed no duty cycle.
@@ -184,7 +194,8 @@ except where the lo_quadrature extraction is named.
      - RF inputs at VDD - 0.38 V through 150 ohm, 10 fF on each LO rail, and each gate's duty cycle against
        half the supply printed (not judged).
      - ``quadrature`` at tt, 2.45 GHz, first-release chains: 0.4463 degrees (0.4464 before) and duty cycles
-       of 49.9%. With this release's chains the duty cycles read 52.2 to 52.4% at tt (schematic).
+       of 49.9%. With this release's chains and the extracted block the duty cycles read 52.1 to 52.2% at tt
+       and 51.0 to 51.1% at ss_hot (full run, 2.45 GHz).
    * - R19
      - RF_IN needs a DC block on the board: a grounded source moves the CG current from 2.3 to 6.1 mA.
      - low

@@ -24,66 +24,84 @@ IBIAS -------> bias (mirrors) --> balun, mixers, vgas
 
 ## Results
 
-All figures are from schematic simulation in ngspice with the kit's models, from one full run of
-`signoff run signoff/downconverter.toml` on this release (five locked corners: tt, ss_cold, ss_hot,
-ss_hot_lowrc, ff_cold). The noise figure is an estimate from `.noise` with the LO held static, because
-ngspice has no periodic noise analysis.
+All figures are from one run of `make signoff` on this release: `signoff run` on
+`signoff/downconverter.toml` at the five locked corners (tt, ss_cold, ss_hot, ss_hot_lowrc, ff_cold) and on
+`signoff/lo_quadrature.toml`. The lo_quadrature is simulated from its extracted layout (capacitance only)
+in every bench of both configurations. The balun, mixers, VGAs and bias are schematics with estimated wire
+loads. The noise figure is an estimate from `.noise`, because ngspice has no periodic noise analysis.
 
 | Figure | Limit | Result (worst, where) | Status |
 |---|---|---|---|
-| Conversion gain, state 3 | at least 18 dB | 24.2 dB (ss_hot_lowrc); 30.5 dB at tt | met |
-| Image rejection | at least 20 dB | 50.7 dB (ff_cold) | met |
-| Gain range, state 3 to state 0 | 14 to 18 dB | 15.64 to 16.29 dB | met |
-| Smallest gain step | at least 0.1 dB | 4.63 dB (ss_cold) | met |
-| Baseband -3 dB bandwidth, each sideband | 170 to 380 MHz | 186.7 MHz (ss_hot) to 342.4 MHz (ss_hot_lowrc) | met |
-| I/Q phase error at the switch gates, 2.40 to 2.50 GHz | at most 3 deg | 0.72 deg (ss_hot, 2.50 GHz) | met |
-| I/Q phase error, 20 mismatch samples at tt | at most 3 deg | 1.61 deg | met |
-| Output 1 dB compression, state 3 | at least -10 dBm | -2.1 dBm (ss_cold) | met |
-| Test-mode step against RF-mode step | at most 0.5 dB | 0.14 dB (ss_cold) | met |
-| Power, RF mode | at most 110 mW | 75.0 mW (tt) | met |
-| LO self-bias loop phase margin | at least 45 deg | 93.5 deg (ss_hot_lowrc) | met |
-| LO start-up after supply ramp or TEST release | at most 1000 ns | 16.3 ns (ss_hot) | met |
-| Noise figure, static-LO estimate (stretch) | at most 12 dB | 22.5 dB (tt) | missed |
-| Input return loss, 2.40 to 2.50 GHz (stretch) | at least 10 dB | 14.9 dB (ff_cold) | met |
+| Conversion gain at the highest state, worse of I and Q | 18 dB or more | 24.55 dB (ss_hot_lowrc); 31.17 dB at tt | met |
+| Gain range, highest to lowest state | 14 to 18 dB | 15.58 (ff_cold) to 16.42 dB (ss_cold) | met |
+| Smallest step between adjacent gain states | 0.1 dB or more | 4.72 dB (ss_cold) | met |
+| Baseband -3 dB bandwidth, each sideband | 170 to 380 MHz | 187.6 (ss_hot) to 343.8 MHz (ss_hot_lowrc) | met |
+| Image rejection | 20 dB or more | 40.82 dB (ss_hot); 45.5 dB at tt | met |
+| Image rejection, 20 mismatch samples at tt | 20 dB or more | 26.73 dB worst, 36.2 dB mean | met |
+| I/Q phase error at the switch gates, 2.40 to 2.50 GHz | 3 degrees or less | 1.105 degrees (ss_hot, 2.50 GHz) | met |
+| I/Q phase error, 20 mismatch samples at tt | 3 degrees or less | 0.97 degrees (2.40 GHz) | met |
+| Phase error of lo_quadrature alone, extracted (`signoff/lo_quadrature.toml`) | 3 degrees or less | 1.095 degrees (ss_hot, 2.50 GHz) | met |
+| Output 1 dB compression at the highest state, ss_cold | -10 dBm or more | -2.21 dBm (I), -2.16 dBm (Q) | met |
+| Test-mode step against RF-mode step | 0.5 dB or less | 0.139 dB (ss_cold); 0.073 dB worst of 20 samples at tt | met |
+| Test-mode gain less RF-mode gain (project row) | 0 to 4 dB | 1.14 (ff_cold) to 2.60 dB (ss_hot) | met |
+| Held switch gates in test mode (project row) | 90% of VDD or more | 100% | met |
+| Power in RF mode at tt | 110 mW or less | 93.4 mW | met |
+| Noise figure, DSB, estimated from `.noise` at tt | 12 dB or less | 8.03 to 8.35 dB (SSB 11.36 dB) | met |
+| Input return loss, 2.40 to 2.50 GHz | 10 dB or more | 14.91 dB (ff_cold) | met |
+| Phase margin of the LO drivers' bias loop | 45 degrees or more | 88.7 degrees (ss_hot_lowrc) | met |
+| Time to full LO swing after supply ramp or TEST release | 1000 ns or less | 16.7 ns (ss_hot) | met |
+| Verilog-A model against transistors; sequencer bench, reset test and OpenROAD flow | see `signoff/pending` | not built | pending |
 
-The phase rows are specified on the extracted polyphase filter and drivers. No layout exists yet, so they
-are judged on the schematic here. What is not built or not met is listed, with its reason, in
-`signoff/pending`, which the test command prints.
+`signoff run` ends in SIGNOFF OPEN on `signoff/downconverter.toml`, where the six model, sequencer and flow
+rows are not built yet and are listed, and in SIGNOFF PASS on `signoff/lo_quadrature.toml`. The drawn block,
+its extracted capacitance and its phase error against the schematic are in `doc/lo_quadrature.rst`.
+The crossings that no locked corner holds are in `doc/crossings.rst`. What is not built or not met is listed,
+with its reason, in `signoff/pending`, which the test command prints.
 
 ## Use
 
-The project needs ngspice, xschem, the sky130A kit under `PDK_ROOT`, Python 3 with numpy, scipy and pytest,
-and `signoff`, the project's sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off.
+The project needs ngspice, xschem, Magic, KLayout, the sky130A kit under `PDK_ROOT`, Python 3 with numpy,
+scipy and pytest, and `signoff`, the project's sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 Run the channel at typical and print its figures:
 
     python3 -m pip install numpy scipy pytest && make channel
 
-Pass the tests (the measurement tests, then `signoff run` on every configuration in `signoff/`):
+Pass the tests (the layout, the measurement tests, then `signoff run` on every configuration in `signoff/`):
 
     make test
+
+Other targets, outside CI:
+
+| Target | What it does |
+|---|---|
+| `make layout` | draws lo_quadrature from `layout/lo_quadrature.tcl` into `build/layout/lo_quadrature.gds` |
+| `make layout-png` | writes the layout picture `doc/lo_quadrature_layout.png` |
+| `make crossings` | runs the short benches at the crossings of `benches/crossings.toml` (`doc/crossings.rst`) |
+| `make review-stuck-hold`, `make review-weak-hold`, `make review-noise-injection` | design review runs R8, R13 and R12 |
 
 ## Contents
 
 | Folder | What it holds |
 |---|---|
 | `xschem/` | leaf cells: `balun`, `mixer`, `lo_quadrature`, `vga`, `bias` |
+| `layout/` | the Magic script that draws lo_quadrature, and the script for its picture |
 | `spice/` | the top level `downconverter`, hand-written SPICE |
-| `benches/` | ngspice decks, one a bench, and `channel.inc`, the whole-channel fixture |
+| `benches/` | ngspice decks, one a bench, `channel.inc`, the whole-channel fixture, and the configurations for the crossings and the review runs |
 | `measure/` | Python measurements that read what the decks write |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `signoff/` | the two configurations (`downconverter`, `lo_quadrature`), the locked limits and the pending list |
 | `tests/` | measurement tests, their synthetic inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | the design review and the design failures met so far |
+| `doc/` | the design review, the design failures met so far, the drawn LO block and its picture, and the crossings |
 
 ## Ports
 
 | Port | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V, -40 to 85 C |
-| RF_IN | input | 2.45 GHz IF from 50 ohm, DC-coupled on chip (block DC on the board) |
+| RF_IN | input | 2.45 GHz IF from 50 ohm. It is DC-coupled on chip and sits near 0.37 V, so it needs a DC block on the board: a source that grounds it moves the balun's CG current from 2.3 to 6.1 mA and the return loss from 16.3 to 12.5 dB |
 | LO_P, LO_N | input | 2.40 to 2.50 GHz, 0 dBm from 100 ohm differential, DC level 0 V |
-| IBIAS | input | 100 uA pushed into the pin |
+| IBIAS | input | 100 uA pushed into the pin, from a source with 1 Mohm or more in parallel |
 | GAIN1, GAIN0 | input | gain code, 3 is the highest gain |
 | TEST | input | 1 holds LOI_P and LOQ_P high and LOI_N and LOQ_N low |
 | I_P, I_N, Q_P, Q_N | output | baseband, DC-coupled, for 100 ohm differential and 1 pF per side |
