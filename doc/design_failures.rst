@@ -102,4 +102,7 @@ gate finger contacted at both ends so that the gate resistance did not rise), an
 cap the step at 10 ps and settle for 30 to 40 ns instead of 60 to 100 ns, each change checked against the
 longer run (the quadrature phase moved by at most 0.014 degrees, the compression point by under
 0.05 dB). The extracted phase error rose from 0.76 to 1.10 degrees worst (``lo_quadrature``,
-ss_hot, 2.50 GHz), within the 3-degree row.
+ss_hot, 2.50 GHz), within the 3-degree row. ``.ci/run`` on a clean clone then took 953 s on 8 cores:
+862 s in the channel configuration's benches, 48 s in its fault run, about 50 s in the lo_quadrature
+configuration (DRC, LVS, extraction, its bench and its fault), and the rest in set-up, netlists, the layout
+and the measurement tests.

@@ -60,7 +60,7 @@ with its reason, in `signoff/pending`, which the test command prints.
 
 ## Use
 
-The project needs ngspice, xschem, Magic, KLayout, the sky130A kit under `PDK_ROOT`, Python 3 with numpy,
+The project needs ngspice, xschem, Magic, KLayout, GNU make and patch, the sky130A kit under `PDK_ROOT`, Python 3 with numpy,
 scipy and pytest, and `signoff`, the project's sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
