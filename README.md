@@ -99,7 +99,7 @@ Other targets, outside CI:
 | Port | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V, -40 to 85 C |
-| RF_IN | input | 2.45 GHz IF from 50 ohm. It is DC-coupled on chip and sits near 0.37 V, so it needs a DC block on the board: a source that grounds it moves the balun's CG current from 2.3 to 6.1 mA and the return loss from 16.3 to 12.5 dB |
+| RF_IN | input | 2.45 GHz IF from 50 ohm. It is DC-coupled on chip and sits at 0.37 V (operating point of `input_match` at tt, schematic), so it needs a DC block on the board: grounded through 50 ohm it moves the balun's CG current from 2.3 to 6.1 mA and the return loss from 16.3 to 12.5 dB (review of the first release, R19, schematic) |
 | LO_P, LO_N | input | 2.40 to 2.50 GHz, 0 dBm from 100 ohm differential, DC level 0 V |
 | IBIAS | input | 100 uA pushed into the pin, from a source with 1 Mohm or more in parallel |
 | GAIN1, GAIN0 | input | gain code, 3 is the highest gain |
