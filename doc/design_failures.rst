@@ -99,10 +99,13 @@ configurations took 68 minutes on 8 cores, against a budget of 30: ngspice's ste
 rose about six times, held down by the many small gate and wire capacitances at the fast chain nodes.
 Two changes brought it back. The chains were redrawn with fewer, wider fingers (102 extracted MOS, every
 gate finger contacted at both ends so that the gate resistance did not rise), and the transient benches
-cap the step at 10 ps and settle for 30 to 40 ns instead of 60 to 100 ns, each change checked against the
-longer run (the quadrature phase moved by at most 0.014 degrees, the compression point by under
-0.05 dB). The extracted phase error rose from 0.76 to 1.10 degrees worst (``lo_quadrature``,
-ss_hot, 2.50 GHz), within the 3-degree row. ``.ci/run`` on a clean clone then took 953 s on 8 cores:
+cap the step at 10 ps and settle for 30 to 40 ns instead of 40 to 60 ns. One-off runs against the longer
+settling, recorded in the deck headers, moved the quadrature phase by at most 0.014 degrees and the
+conversion gain by 0.01 dB and its image rejection by 0.1 dB; the compression point at ss_cold read -2.23
+and -2.12 dBm in the full run before and -2.21 and -2.16 dBm after, with the chains redrawn in between.
+The phase error of the extracted block alone is 1.095 degrees worst (``lo_quadrature``, ss_hot, 2.50 GHz)
+against 1.105 with the first drawing (full run before the change) and 0.762 on the schematic, within the
+3-degree row. ``.ci/run`` on a clean clone then took 953 s on 8 cores:
 862 s in the channel configuration's benches, 48 s in its fault run, about 50 s in the lo_quadrature
 configuration (DRC, LVS, extraction, its bench and its fault), and the rest in set-up, netlists, the layout
 and the measurement tests.
