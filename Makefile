@@ -4,13 +4,14 @@ CELLS := balun mixer lo_quadrature vga bias
 NETLISTS := $(CELLS:%=build/sch/%.spice)
 CONFIG := signoff/downconverter.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNERS := tt,ss_cold,ss_hot,ss_hot_lowrc,ff_cold
 CROSSINGS := ss_cold_lowrc,ff_hot_lowv_lowrc,ff_hot_lowv_highrc,ff_cold_highrc,ss_hot_highv_lowrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/layout/lo_quadrature.gds
 
-.PHONY: all netlists layout layout-png channel test pytest signoff crossings review-stuck-hold review-weak-hold review-noise-injection clean
+.PHONY: all netlists model layout layout-png channel test pytest signoff crossings sweeps review-stuck-hold review-weak-hold review-noise-injection clean
 
-all: netlists
+all: netlists model
 
 netlists: $(NETLISTS)
 
@@ -19,6 +20,13 @@ build/sch/%.spice: xschem/%.sch
 	@mkdir -p build/sch "$(HOME)/.xschem"
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/sch $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+# OpenVAF compiles the channel's Verilog-A model for ngspice
+model: build/model/downconverter_model.osdi
+
+build/model/downconverter_model.osdi: model/downconverter_model.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 # Magic writes the GDS into build/layout; a script error leaves none behind, so the check below fails
 layout:
@@ -38,7 +46,7 @@ pytest:
 	python3 -m pytest -q
 
 # every configuration runs, and the target fails if any of them failed
-signoff: netlists layout
+signoff: netlists model layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: netlists layout pytest signoff
@@ -52,6 +60,14 @@ crossings: netlists layout
 	signoff sim benches/crossings.toml conversion bandwidth gain_steps quadrature startup test_mode \
 	    --corner $(CROSSINGS) --samples 0 --out build/crossings/nominal || status=1; \
 	signoff sim benches/crossings.toml quadrature --corner ss_cold_lowrc --out build/crossings/mismatch || status=1; \
+	exit $$status
+
+# Long records on the model at every locked corner, outside CI. doc/sweeps.rst is generated from the run,
+# failures included, and the target exits non-zero if any corner failed.
+sweeps: netlists model layout
+	@status=0; \
+	signoff sim benches/sweeps.toml sweeps --corner $(CORNERS) -j 3 --out build/sweeps || status=1; \
+	python3 -m measure.sweeps record build/sweeps $(CORNERS) > doc/sweeps.rst || status=1; \
 	exit $$status
 
 clean:

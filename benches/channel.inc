@@ -1,5 +1,6 @@
 * Whole-channel fixture: supply, bias source, LO source, output loads and the channel itself.
-* The including deck defines flo and drives rf_in (through 50 ohm), test, gain1 and gain0.
+* The including deck defines flo and drives rf_in (through 50 ohm), test, gain1, gain0, strobe and reset_n.
+* lo_emf can be set to 0 with alterparam to stop the LO.
 
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
@@ -7,9 +8,10 @@ Ibias 0 ibias 100u
 Rbias ibias 0 1meg
 
 * LO, 0 dBm AVAILABLE INTO 100 OHM DIFFERENTIAL
-Vlop lop_src 0 sin(0 0.4472 {flo} 0 0 0)
+.param lo_emf=0.4472
+Vlop lop_src 0 sin(0 {lo_emf} {flo} 0 0 0)
 Rlop lop_src lo_p 50
-Vlon lon_src 0 sin(0 0.4472 {flo} 0 0 180)
+Vlon lon_src 0 sin(0 {lo_emf} {flo} 0 0 180)
 Rlon lon_src lo_n 50
 
 * OUTPUT LOADS
@@ -20,4 +22,4 @@ Rload_q q_p q_n 100
 Cload_qp q_p 0 1p
 Cload_qn q_n 0 1p
 
-xdut rf_in lo_p lo_n ibias gain1 gain0 test i_p i_n q_p q_n vdd 0 downconverter
+xdut rf_in lo_p lo_n ibias gain1 gain0 test strobe reset_n i_p i_n q_p q_n vdd 0 downconverter

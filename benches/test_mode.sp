@@ -2,9 +2,13 @@ downconverter: test-mode gain and gain steps against RF mode
 * RF mode: one transient with the LO running, IF at LO + 20 MHz at -40 dBm, TEST released at t = 0 and
 * the gain code stepped 3, 2, 1, 0. Each state is read over one 20 MHz period after 5 ns of settling
 * (40 ns for the first, as in the conversion bench).
-* Test mode: TEST held, LO sources off, AC at 1 MHz in each state, as the production tester reads it.
-* Gains are taken over the tone at RF_IN in both modes. Each test-mode state also gets an operating
-* point for the output offsets and the held switch-gate levels.
+* Test mode: a second transient as the production tester runs it. TEST is held, the LO is off and a 1 MHz
+* tone at -40 dBm is on. RESET_N is released at 0.5 us and four STROBE edges step the sequencer through
+* codes 1, 2, 3 and back to 0, with GAIN1 and GAIN0 held low. Each code is read over one 1 MHz period
+* that ends 0.4 us before the next edge; the first read starts 2.5 us after the tone, once the input
+* couplings have settled. Against reads one period later, the steps moved by at most ... dB at tt.
+* Gains are taken over the tone at RF_IN in both modes, and the test-mode reads also give the output
+* offsets and the held switch-gate levels.
 
 .include $ROOT/spice/downconverter.spice
 .include $ROOT/benches/channel.inc
@@ -12,6 +16,9 @@ downconverter: test-mode gain and gain steps against RF mode
 .param flo=2.45e9 fif=20e6 prf_dbm=-40
 .param emf={sqrt(8*50*1e-3*pwr(10, prf_dbm/10))}
 .param t3=90n t2=145n t1=200n t0=255n
+.param ftest=1e6 rf_on=1
+.param release=0.5u s1=4.1u s2=5.6u s3=7.1u s4=8.6u
+.param w0=4u w1=5.5u w2=7u w3=8.5u w4=10u
 .csparam flo={flo}
 .csparam fif={fif}
 .csparam t3={t3}
@@ -19,21 +26,37 @@ downconverter: test-mode gain and gain steps against RF mode
 .csparam t1={t1}
 .csparam t0={t0}
 .csparam supply={vdd}
+.csparam ftest={ftest}
+.csparam w0={w0}
+.csparam w1={w1}
+.csparam w2={w2}
+.csparam w3={w3}
+.csparam w4={w4}
 
-* RF SOURCE, DC BLOCKED
-Vrf rf_src 0 dc 0 ac 1 sin(0 {emf} {flo+fif})
+* RF SOURCE AND TESTER TONE, DC BLOCKED
+Vrf rf_src tone_src sin(0 {emf*rf_on} {flo+fif})
+Vtone tone_src 0 sin(0 {emf*(1-rf_on)} {ftest})
 Rrf rf_src rf_x 50
 Crf rf_x rf_in 10n
 
-* GAIN CODE 3, 2, 1, 0 WITH 200 PS EDGES
-Vg1 g1_src 0 dc {vdd} pwl(0 {vdd} {t2} {vdd} {t2+200p} 0)
+* GAIN CODE 3, 2, 1, 0 IN RF MODE, HELD LOW IN TEST MODE, 200 PS EDGES
+Vg1 g1_src 0 pwl(0 {vdd*rf_on} {t2} {vdd*rf_on} {t2+200p} 0)
 Rg1 g1_src gain1 500
-Vg0 g0_src 0 dc {vdd} pwl(0 {vdd} {t3} {vdd} {t3+200p} 0 {t2} 0 {t2+200p} {vdd} {t1} {vdd} {t1+200p} 0)
+Vg0 g0_src 0 pwl(0 {vdd*rf_on} {t3} {vdd*rf_on} {t3+200p} 0 {t2} 0 {t2+200p} {vdd*rf_on} {t1} {vdd*rf_on} {t1+200p} 0)
 Rg0 g0_src gain0 500
 
-* TEST RELEASED AT 0 IN THE TRANSIENT, HELD IN AC
-Vtest test_src 0 dc {vdd} pwl(0 {vdd} 100p 0)
+* TEST RELEASED AT 0 IN RF MODE, HELD IN TEST MODE
+Vtest test_src 0 pwl(0 {vdd} 100p {vdd*(1-rf_on)})
 Rtest test_src test 500
+
+* TESTER RESET AND FOUR STROBES, TEST MODE ONLY
+Vreset reset_src 0 pwl(0 0 {release} 0 {release+200p} {vdd*(1-rf_on)})
+Rreset reset_src reset_n 500
+Vstrobe strobe_src 0 pwl(0 0 {s1} 0 {s1+200p} {vdd*(1-rf_on)} {s1+100n} {vdd*(1-rf_on)} {s1+100.2n} 0
++ {s2} 0 {s2+200p} {vdd*(1-rf_on)} {s2+100n} {vdd*(1-rf_on)} {s2+100.2n} 0
++ {s3} 0 {s3+200p} {vdd*(1-rf_on)} {s3+100n} {vdd*(1-rf_on)} {s3+100.2n} 0
++ {s4} 0 {s4+200p} {vdd*(1-rf_on)} {s4+100n} {vdd*(1-rf_on)} {s4+100.2n} 0)
+Rstrobe strobe_src strobe 500
 
 .control
 set num_threads=1
@@ -52,26 +75,20 @@ wrdata test_mode_rf.txt vrf vi vq
 destroy all
 
 * TEST MODE
-echo "state gi_db gq_db" > test_mode_ac.txt
-echo "state offset_i offset_q loi_p loi_n loq_p loq_n" > test_mode_op.txt
-foreach code 0 1 2 3
-  let g1 = supply * ($code gt 1)
-  let g0 = supply * ($code - 2 * ($code gt 1))
-  alter vg1 dc = $&g1
-  alter vg0 dc = $&g0
-  op
-  let offset_i = v(i_p) - v(i_n)
-  let offset_q = v(q_p) - v(q_n)
-  let loi_p = v(xdut.loi_p)
-  let loi_n = v(xdut.loi_n)
-  let loq_p = v(xdut.loq_p)
-  let loq_n = v(xdut.loq_n)
-  echo "$code $&offset_i $&offset_q $&loi_p $&loi_n $&loq_p $&loq_n" >> test_mode_op.txt
-  ac lin 1 1e6 1e6
-  let gi = db((v(i_p) - v(i_n)) / v(rf_in))
-  let gq = db((v(q_p) - v(q_n)) / v(rf_in))
-  echo "$code $&gi $&gq" >> test_mode_ac.txt
-  destroy all
-end
+alterparam rf_on = 0
+alterparam lo_emf = 0
+reset
+print ftest w0 w1 w2 w3 w4 >> test_mode.par
+save v(rf_in) v(i_p) v(i_n) v(q_p) v(q_n) v(xdut.loi_p) v(xdut.loi_n) v(xdut.loq_p) v(xdut.loq_n)
+tran 1n $&w4 0 2n
+linearize v(rf_in) v(i_p) v(i_n) v(q_p) v(q_n) v(xdut.loi_p) v(xdut.loi_n) v(xdut.loq_p) v(xdut.loq_n)
+let vrf = v(rf_in)
+let vi = v(i_p) - v(i_n)
+let vq = v(q_p) - v(q_n)
+let loi_p = v(xdut.loi_p)
+let loi_n = v(xdut.loi_n)
+let loq_p = v(xdut.loq_p)
+let loq_n = v(xdut.loq_n)
+wrdata test_mode_test.txt vrf vi vq loi_p loi_n loq_p loq_n
 .endc
 .end

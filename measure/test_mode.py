@@ -1,10 +1,10 @@
-"""Test-mode gain steps against RF-mode gain steps, test-mode gain, held gates and output offsets."""
+"""Test-mode gain steps against RF-mode gain steps, test-mode gain, held gates, the sequencer's wrap and
+output offsets."""
 
 import sys
 
 import numpy as np
 
-from measure.gain_steps import gains_by_state
 from measure.waves import (MeasureError, column, db, param, read_params, read_table, report, rf_amplitude,
                            run_dir, tone)
 
@@ -14,7 +14,7 @@ GATES = {"loi_p": "high", "loq_p": "high", "loi_n": "low", "loq_n": "low"}
 
 
 def state_windows(t, stops, period):
-    """Sample masks of the last whole period before each state's stop time, states 0 to 3."""
+    """Sample masks of the last whole period before each state's stop time, one a state."""
     windows = []
     for stop in stops:
         if stop - period < t[0] - 1e-15 or stop > t[-1] + 1e-15:
@@ -78,24 +78,46 @@ def rf_mode(table, values):
     return gains, offsets
 
 
-def test_mode(ac, op):
-    """Gain over RF_IN of each state (rows 0 to 3, columns I and Q) and the state-3 offsets."""
-    gains = np.column_stack([gains_by_state({"state": column(ac, "state"), "gain_db": column(ac, f"g{path}_db")})
-                             for path in PATHS])
-    states = list(column(op, "state"))
-    if sorted(states) != [0, 1, 2, 3]:
-        raise MeasureError(f"operating points of states {states}, not 0 to 3")
-    row = states.index(3)
-    offsets = {path: float(column(op, "offset_" + path)[row]) for path in PATHS}
-    return gains, offsets
+def gate_extremes(t, record, stops, period):
+    """Each held gate's worst sample in every read window: the lowest for a gate held high, the highest
+    for one held low."""
+    levels = {}
+    for gate, rail in GATES.items():
+        level = column(record, gate)
+        pick = np.min if rail == "high" else np.max
+        levels[gate] = np.array([pick(level[(t >= stop - period - 1e-15) & (t <= stop + 1e-15)])
+                                 for stop in stops])
+    return levels
 
 
-def figures(rf, values, ac, op):
+def test_mode(record, values):
+    """Gain over RF_IN of codes 0 to 3 (rows) for I and Q (columns), the gain after the wrap back to 0,
+    the code-3 offsets and the held gates' worst levels, all from the strobed transient."""
+    ftest = param(values, "ftest")
+    stops = [param(values, f"w{k}") for k in range(5)]
+    if any(later <= earlier for earlier, later in zip(stops, stops[1:])):
+        raise MeasureError("the test-mode read windows are not in time order")
+    period = 1 / ftest
+    t = column(record, "time")
+    windows = state_windows(t, stops, period)
+    pins = np.array([abs(tone(t[keep], column(record, "vrf")[keep], ftest, stop - period))
+                     for keep, stop in zip(windows, stops)])
+    if np.min(pins) < PIN_FLOOR:
+        raise MeasureError("no tester tone at RF_IN")
+    gains = np.column_stack([
+        [db(abs(tone(t[keep], column(record, "v" + path)[keep], ftest, stop - period)) / pin)
+         for keep, stop, pin in zip(windows, stops, pins)] for path in PATHS])
+    offsets = {path: state_offset(t, column(record, "v" + path), stops[3], period) for path in PATHS}
+    return gains[:4], gains[4], offsets, gate_extremes(t, record, stops, period)
+
+
+def figures(rf, values, test):
     rf_gains, rf_offsets = rf_mode(rf, values)
-    test_gains, test_offsets = test_mode(ac, op)
+    test_gains, wrapped, test_offsets, levels = test_mode(test, values)
     result = [("step_error_db", largest_step_error(rf_gains, test_gains))]
     result += [("gain_offset_db", float(test_gains[3, k] - rf_gains[3, k])) for k in range(len(PATHS))]
-    result.append(("hold_level_pct", hold_level_pct(op, param(values, "supply"))))
+    result.append(("hold_level_pct", hold_level_pct(levels, param(values, "supply"))))
+    result.append(("wrap_error_db", float(np.max(np.abs(wrapped - test_gains[0])))))
     for path in PATHS:
         result.append((f"offset_{path}_rf_mv", 1e3 * rf_offsets[path]))
         result.append((f"offset_{path}_test_mv", 1e3 * test_offsets[path]))
@@ -105,7 +127,7 @@ def figures(rf, values, ac, op):
 def main():
     folder = run_dir()
     result = figures(read_table(folder / "test_mode_rf.txt"), read_params(folder / "test_mode.par"),
-                     read_table(folder / "test_mode_ac.txt"), read_table(folder / "test_mode_op.txt"))
+                     read_table(folder / "test_mode_test.txt"))
     for name, value in result:
         report(name, value)
 

@@ -24,19 +24,22 @@ def rf_record(pin=3e-3, offsets=(0.002, -0.004), q_scale=1.0):
     return {"time": t, "vrf": vrf, "vi": vi, "vq": vq}
 
 
-def ac_table(shift_db=(0.0, 0.0)):
-    states = np.array([3.0, 0.0, 2.0, 1.0])
-    gi = np.array([TEST_GAINS_DB[int(s)] for s in states]) + shift_db[0]
-    gq = np.array([TEST_GAINS_DB[int(s)] for s in states]) + shift_db[1]
-    return {"state": states, "gi_db": gi, "gq_db": gq}
+TEST_VALUES = {**VALUES, "ftest": 1e6, "w0": 4e-6, "w1": 5.5e-6, "w2": 7e-6, "w3": 8.5e-6, "w4": 10e-6}
+EDGES = [4.1e-6, 5.6e-6, 7.1e-6, 8.6e-6]
 
 
-def op_table(high=1.8, low=0.0, offsets=(0.011, -0.023)):
-    states = np.array([0.0, 1.0, 2.0, 3.0])
-    four = np.ones(4)
-    return {"state": states, "offset_i": 0.5 * offsets[0] * four + 0.5 * offsets[0] * (states == 3),
-            "offset_q": 0.5 * offsets[1] * four + 0.5 * offsets[1] * (states == 3),
-            "loi_p": high * four, "loi_n": low * four, "loq_p": 1.8 * four, "loq_n": 0.0 * four}
+def strobed_record(shift_db=(0.0, 0.0), high=1.8, low=0.0, offsets=(0.011, -0.023), codes=(0, 1, 2, 3, 0), pin=3e-3):
+    """Strobed test-mode transient: the code after reset and after each of four edges, a 1 MHz tone."""
+    t = np.arange(0, 10e-6 + 0.5e-9, 1e-9)
+    code = np.select([t < EDGES[0], t < EDGES[1], t < EDGES[2], t < EDGES[3]], codes[:4], codes[4])
+    tone = np.cos(2 * np.pi * 1e6 * t + 0.2)
+    record = {"time": t, "vrf": 0.37 + pin * tone}
+    for k, path in enumerate(("vi", "vq")):
+        gain = 10 ** ((np.array(TEST_GAINS_DB)[code] + shift_db[k]) / 20)
+        record[path] = offsets[k] * np.where(code == 3, 1.0, 0.5) + gain * pin * tone
+    record.update({"loi_p": np.full_like(t, high), "loi_n": np.full_like(t, low),
+                   "loq_p": np.full_like(t, 1.8), "loq_n": np.zeros_like(t)})
+    return record
 
 
 def named(result):
@@ -72,7 +75,7 @@ def test_each_state_read_in_its_own_window():
 
 
 def test_known_record_gives_known_figures():
-    values = named(figures(rf_record(), VALUES, ac_table(), op_table()))
+    values = named(figures(rf_record(), TEST_VALUES, strobed_record()))
     assert values["step_error_db"][0] == pytest.approx(abs(6.0 - 20 * np.log10(2)), abs=0.01)
     assert values["gain_offset_db"] == pytest.approx([-6.0 - 20 * np.log10(0.4)] * 2, abs=0.01)
     assert values["offset_i_rf_mv"][0] == pytest.approx(2.0, abs=0.01)
@@ -84,7 +87,7 @@ def test_known_record_gives_known_figures():
 
 # TEST-MODE GAIN AGAINST RF-MODE GAIN
 def test_gain_offset_is_taken_over_the_pin():
-    low_pin = named(figures(rf_record(pin=1.5e-3), VALUES, ac_table(), op_table()))
+    low_pin = named(figures(rf_record(pin=1.5e-3), TEST_VALUES, strobed_record()))
     assert low_pin["gain_offset_db"] == pytest.approx([-6.0 - 20 * np.log10(0.4)] * 2, abs=0.01)
 
 
@@ -92,78 +95,116 @@ def test_gain_offset_is_taken_over_the_pin():
 def test_weak_test_mode_gain_shows_in_its_own_path(path):
     shift = [0.0, 0.0]
     shift[path] = -20.0
-    offsets = named(figures(rf_record(), VALUES, ac_table(tuple(shift)), op_table()))["gain_offset_db"]
+    offsets = named(figures(rf_record(), TEST_VALUES, strobed_record(tuple(shift))))["gain_offset_db"]
     assert offsets[path] - offsets[1 - path] == pytest.approx(-20.0, abs=0.01)
 
 
 def test_weak_rf_mode_q_path_raises_its_offset():
-    offsets = named(figures(rf_record(q_scale=0.5), VALUES, ac_table(), op_table()))["gain_offset_db"]
+    offsets = named(figures(rf_record(q_scale=0.5), TEST_VALUES, strobed_record()))["gain_offset_db"]
     assert offsets[1] - offsets[0] == pytest.approx(20 * np.log10(2), abs=0.01)
 
 
 # HELD GATES
+def hold_levels(**kwargs):
+    record = strobed_record(**kwargs)
+    return named(figures(rf_record(), TEST_VALUES, record))["hold_level_pct"][0]
+
+
 def test_hold_level_of_a_sagging_high_gate():
-    assert hold_level_pct(op_table(high=1.35), 1.8) == pytest.approx(75.0, abs=1e-9)
+    assert hold_levels(high=1.35) == pytest.approx(75.0, abs=1e-9)
 
 
 def test_hold_level_of_a_raised_low_gate():
-    assert hold_level_pct(op_table(low=0.27), 1.8) == pytest.approx(85.0, abs=1e-9)
+    assert hold_levels(low=0.27) == pytest.approx(85.0, abs=1e-9)
 
 
 @pytest.mark.parametrize("high, low, expected", [(1.62, 0.09, 90.0), (1.71, 0.36, 80.0)])
 def test_hold_level_takes_the_worse_gate_in_either_order(high, low, expected):
-    assert hold_level_pct(op_table(high=high, low=low), 1.8) == pytest.approx(expected, abs=1e-9)
+    assert hold_levels(high=high, low=low) == pytest.approx(expected, abs=1e-9)
 
 
-def test_hold_level_takes_the_worst_state():
-    op = op_table()
-    op["loq_p"] = np.array([1.8, 1.5, 1.8, 1.8])
-    assert hold_level_pct(op, 1.8) == pytest.approx(100 * 1.5 / 1.8, abs=1e-9)
+def test_hold_level_takes_the_worst_read_window():
+    record = strobed_record()
+    record["loq_p"] = np.where((record["time"] > 6.5e-6) & (record["time"] < 6.6e-6), 1.5, 1.8)
+    found = named(figures(rf_record(), TEST_VALUES, record))["hold_level_pct"][0]
+    assert found == pytest.approx(100 * 1.5 / 1.8, abs=1e-9)
+
+
+def test_hold_level_ignores_what_lies_outside_the_read_windows():
+    record = strobed_record()
+    record["loq_p"] = np.where(record["time"] < 2e-6, 0.9, 1.8)
+    assert named(figures(rf_record(), TEST_VALUES, record))["hold_level_pct"][0] == pytest.approx(100.0)
 
 
 def test_hold_level_is_relative_to_the_supply():
-    assert hold_level_pct(op_table(high=1.458), 1.62) == pytest.approx(90.0, abs=1e-9)
+    assert hold_level_pct({"loi_p": [1.458], "loi_n": [0.0], "loq_p": [1.62], "loq_n": [0.0]},
+                          1.62) == pytest.approx(90.0, abs=1e-9)
+
+
+# SEQUENCE
+def test_clean_wrap_reads_no_error():
+    assert named(figures(rf_record(), TEST_VALUES, strobed_record()))["wrap_error_db"][0] == pytest.approx(0, abs=1e-6)
+
+
+def test_count_stuck_at_three_shows_in_the_wrap():
+    found = named(figures(rf_record(), TEST_VALUES, strobed_record(codes=(0, 1, 2, 3, 3))))["wrap_error_db"][0]
+    assert found == pytest.approx(18.0, abs=0.01)
+
+
+def test_skipped_code_shows_in_the_steps():
+    found = named(figures(rf_record(), TEST_VALUES, strobed_record(codes=(0, 2, 2, 3, 0))))["step_error_db"][0]
+    assert found > 5
 
 
 # BAD INPUT
 def test_missing_gate_fails():
-    op = op_table()
-    del op["loq_n"]
+    record = strobed_record()
+    del record["loq_n"]
     with pytest.raises(MeasureError):
-        hold_level_pct(op, 1.8)
+        figures(rf_record(), TEST_VALUES, record)
 
 
-def test_missing_operating_point_fails():
-    op = {name: column[1:] for name, column in op_table().items()}
+def test_short_test_record_fails():
+    record = {name: column[: len(column) // 2] for name, column in strobed_record().items()}
     with pytest.raises(MeasureError):
-        figures(rf_record(), VALUES, ac_table(), op)
+        figures(rf_record(), TEST_VALUES, record)
+
+
+def test_silent_tester_tone_fails():
+    with pytest.raises(MeasureError):
+        figures(rf_record(), TEST_VALUES, strobed_record(pin=0.0))
+
+
+def test_windows_out_of_order_fail():
+    values = {**TEST_VALUES, "w2": 4.5e-6}
+    with pytest.raises(MeasureError):
+        figures(rf_record(), values, strobed_record())
 
 
 def test_missing_pin_column_fails():
     rf = rf_record()
     del rf["vrf"]
     with pytest.raises(MeasureError):
-        figures(rf, VALUES, ac_table(), op_table())
+        figures(rf, TEST_VALUES, strobed_record())
 
 
 def test_silent_pin_fails():
     rf = rf_record()
     rf["vrf"] = np.full_like(rf["time"], 0.37)
     with pytest.raises(MeasureError):
-        figures(rf, VALUES, ac_table(), op_table())
+        figures(rf, TEST_VALUES, strobed_record())
 
 
 def test_short_record_fails():
     rf = {name: column[: len(column) // 2] for name, column in rf_record().items()}
     with pytest.raises(MeasureError):
-        figures(rf, VALUES, ac_table(), op_table())
+        figures(rf, TEST_VALUES, strobed_record())
 
 
 def test_main_reads_the_bench_files(tmp_path, monkeypatch, capsys):
     write_table(tmp_path / "test_mode_rf.txt", rf_record())
-    write_table(tmp_path / "test_mode_ac.txt", ac_table())
-    write_table(tmp_path / "test_mode_op.txt", op_table(high=1.35))
-    write_params(tmp_path / "test_mode.par", VALUES)
+    write_table(tmp_path / "test_mode_test.txt", strobed_record(high=1.35))
+    write_params(tmp_path / "test_mode.par", TEST_VALUES)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     main()
     printed = [line.split(" = ") for line in capsys.readouterr().out.splitlines()]
@@ -173,8 +214,7 @@ def test_main_reads_the_bench_files(tmp_path, monkeypatch, capsys):
 
 def test_main_fails_on_a_garbled_parameter_file(tmp_path, monkeypatch):
     write_table(tmp_path / "test_mode_rf.txt", rf_record())
-    write_table(tmp_path / "test_mode_ac.txt", ac_table())
-    write_table(tmp_path / "test_mode_op.txt", op_table())
+    write_table(tmp_path / "test_mode_test.txt", strobed_record())
     (tmp_path / "test_mode.par").write_text("flo = 2.45e9\nfif 2e7\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(MeasureError):
