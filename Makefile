@@ -7,18 +7,42 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS := ss_cold_lowrc,ff_hot_lowv_lowrc,ff_hot_lowv_highrc,ff_cold_highrc,ss_hot_highv_lowrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/layout/lo_quadrature.gds
+SEQUENCER := build/seq/gain_sequencer
+CELL_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all netlists layout layout-png channel test pytest signoff crossings review-stuck-hold review-weak-hold review-noise-injection clean
+.PHONY: all netlists layout layout-png channel test pytest signoff crossings review-stuck-hold review-weak-hold review-noise-injection \
+	review-test-toggle sequencer sequencer-bench sequencer-flow clean
 
 all: netlists
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) $(SEQUENCER).spice
 
 # xschem needs its own folder under HOME, which is empty in CI
 build/sch/%.spice: xschem/%.sch
 	@mkdir -p build/sch "$(HOME)/.xschem"
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/sch $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+# SEQUENCER
+# Yosys maps the RTL to the kit's cells at tt, and the converter writes those cells as transistors.
+sequencer: $(SEQUENCER).spice
+
+$(SEQUENCER).v: rtl/gain_sequencer.sv logic/synth.tcl
+	@mkdir -p build/seq
+	rm -f $@
+	yosys -q -l build/seq/synth.log -c logic/synth.tcl
+	@test -s $@ || { echo "yosys wrote no $@"; exit 1; }
+
+$(SEQUENCER).spice: $(SEQUENCER).v logic/spice_netlist.py
+	python3 -m logic.spice_netlist $< $(CELL_SPICE) $@
+
+# The self-checking bench and the reset test, on the RTL and on the mapped netlist
+sequencer-bench: $(SEQUENCER).v
+	@sh logic/bench.sh $(SEQUENCER).v
+
+# The stock OpenROAD flow to GDS, then slack at the slow and fast corners; it works in build/flow
+sequencer-flow:
+	flow/gain_sequencer.sh
 
 # Magic writes the GDS into build/layout; a script error leaves none behind, so the check below fails
 layout:
@@ -65,6 +89,11 @@ review-stuck-hold:
 	git ls-files | tar -cf - -T - | tar -xf - -C build/review/stuck_hold
 	cd build/review/stuck_hold && patch -p1 < tests/faults/stuck_hold.patch && $(MAKE) netlists && \
 	    signoff sim $(CONFIG) startup --corner tt --schematic
+
+# The sequencer's cells at transistor level: four strobes, then TEST toggled in the middle of a strobe.
+# It prints each code read and toggle_code_defined, at typical and at both cold extremes.
+review-test-toggle: netlists
+	signoff sim benches/review.toml sequencer_cells --corner tt,ss_cold,ff_cold -j 2 --out build/review/test_toggle
 
 # Design review R12: a 20 MHz tone into the balun's bias filter, read at the I output with the LO held
 # static and with it switching. It prints how much the switching mixer rejects the tone (rejection_db).

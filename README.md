@@ -60,7 +60,8 @@ with its reason, in `signoff/pending`, which the test command prints.
 
 ## Use
 
-The project needs ngspice, xschem, Magic, KLayout, GNU make and patch, the sky130A kit under `PDK_ROOT`, Python 3 with numpy,
+The project needs ngspice, xschem, Magic, KLayout, Icarus Verilog, Yosys, OpenROAD with its stock flow under `FLOW_HOME`,
+GNU make and patch, the sky130A kit under `PDK_ROOT`, Python 3 with numpy,
 scipy and pytest, and `signoff`, the project's sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
@@ -72,6 +73,11 @@ Pass the tests (the layout, the measurement tests, then `signoff run` on every c
 
     make test
 
+The gain sequencer has three targets of its own. `make sequencer` maps it to sky130_fd_sc_hd cells and writes
+its transistor netlist, and `make netlists` calls it. `make -s sequencer-bench` runs its self-checking bench and
+its reset test in Icarus, on the RTL and on the mapped netlist. `make sequencer-flow` takes it through the stock
+OpenROAD flow to GDS in about a minute, then prints its slack at the slow and fast corners and its violations.
+
 Other targets, outside CI:
 
 | Target | What it does |
@@ -80,12 +86,16 @@ Other targets, outside CI:
 | `make layout-png` | writes the layout picture `doc/lo_quadrature_layout.png` |
 | `make crossings` | runs the short benches at the crossings of `benches/crossings.toml` (`doc/crossings.rst`) |
 | `make review-stuck-hold`, `make review-weak-hold`, `make review-noise-injection` | design review runs R8, R13 and R12 |
+| `make review-test-toggle` | the sequencer's cells at transistor level through four strobes and a TEST toggle within a strobe, at tt, ss_cold and ff_cold |
 
 ## Contents
 
 | Folder | What it holds |
 |---|---|
 | `xschem/` | leaf cells: `balun`, `mixer`, `lo_quadrature`, `vga`, `bias` |
+| `rtl/` | the gain sequencer, SystemVerilog |
+| `logic/` | the sequencer's Icarus benches, its Yosys script and the converter from mapped Verilog to SPICE |
+| `flow/` | the sequencer's OpenROAD flow script, its flow settings and its constraints |
 | `layout/` | the Magic script that draws lo_quadrature, and the script for its picture |
 | `spice/` | the top level `downconverter`, hand-written SPICE |
 | `benches/` | ngspice decks, one a bench, `channel.inc`, the whole-channel fixture, and the configurations for the crossings and the review runs |
