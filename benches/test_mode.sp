@@ -5,8 +5,9 @@ downconverter: test-mode gain and gain steps against RF mode
 * Test mode: a second transient as the production tester runs it. TEST is held, the LO is off and a 1 MHz
 * tone at -40 dBm is on. RESET_N is released at 0.5 us and four STROBE edges step the sequencer through
 * codes 1, 2, 3 and back to 0, with GAIN1 and GAIN0 held low. Each code is read over one 1 MHz period
-* that ends 0.4 us before the next edge; the first read starts 2.5 us after the tone, once the input
-* couplings have settled. Against reads one period later, the steps moved by at most ... dB at tt.
+* that ends 0.1 us before the next edge; the first read starts 3 us after the tone, once the input
+* couplings have settled. With every edge and read 1 us later, the step error moved by 0.011 dB at tt
+* and 0.0003 dB at ss_cold (schematic blocks, extracted lo_quadrature).
 * Gains are taken over the tone at RF_IN in both modes, and the test-mode reads also give the output
 * offsets and the held switch-gate levels.
 

@@ -58,6 +58,15 @@ def corner_frequency(freqs, magnitudes):
     return freqs[k - 1] + fraction * (freqs[k] - freqs[k - 1])
 
 
+def pin_amplitudes(t, vrf, flo, plan, start):
+    """Amplitude at RF_IN of each tone of the plan, upper tones first, fitted with the LO leakage."""
+    rf = [flo + f for f in plan["upper"]] + [flo - f for f in plan["lower"]]
+    pins = np.abs(tones(t, vrf, rf + [flo, 2 * flo, 4 * flo], start)[:len(rf)])
+    if np.min(pins) < 1e-7:
+        raise MeasureError("a tone is missing at RF_IN")
+    return pins
+
+
 def sideband_responses(t, vi, vq, plan, start):
     upper, lower = plan["upper"], plan["lower"]
     i_phasors = tones(t, vi, upper + lower, start)

@@ -8,7 +8,8 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import curve_fit
 
-from measure.bandwidth import corner_frequency, low_frequency_level, read_tone_plan, sideband_responses
+from measure.bandwidth import (corner_frequency, low_frequency_level, pin_amplitudes, read_tone_plan,
+                               sideband_responses)
 from measure.compression import available_emf, one_db_point, output_dbm
 from measure.conversion import figures as conversion_figures
 from measure.waves import MeasureError, column, db, param, read_params, read_table, report, run_dir, tone, tones
@@ -61,17 +62,13 @@ def simulate(folder, deck, text, osdi=False):
 
 def front_response(table, values, plan):
     """Mixer-output phasors of I and Q over the tone at RF_IN, for each tone of the plan."""
-    flo = param(values, "flo")
     settle = param(values, "settle")
-    baseband = plan["upper"] + plan["lower"]
-    rf = [flo + f for f in plan["upper"]] + [flo - f for f in plan["lower"]]
     t = column(table, "time")
-    pins = tones(t, column(table, "vrf"), rf + [flo, 2 * flo, 4 * flo], settle)[:len(rf)]
-    if np.min(np.abs(pins)) < 1e-7:
-        raise MeasureError("a tone is missing at RF_IN")
+    pins = pin_amplitudes(t, column(table, "vrf"), param(values, "flo"), plan, settle)
+    baseband = plan["upper"] + plan["lower"]
     i_phasors = tones(t, column(table, "vmi"), baseband, settle) / pins
     q_phasors = tones(t, column(table, "vmq"), baseband, settle) / pins
-    return i_phasors, q_phasors, np.abs(pins)
+    return i_phasors, q_phasors, pins
 
 
 def quadrature_errors(i_upper, q_upper, i_lower, q_lower):
