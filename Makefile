@@ -12,7 +12,7 @@ SEQUENCER := build/seq/gain_sequencer
 CELL_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .PHONY: all netlists model layout layout-png channel test pytest signoff crossings sweeps review-stuck-hold review-weak-hold \
-	review-noise-injection review-test-toggle sequencer sequencer-bench sequencer-flow clean
+	review-noise-injection review-test-toggle sequencer sequencer-bench sequencer-flow plots datasheet-table clean
 
 all: netlists model
 
@@ -93,6 +93,21 @@ sweeps: netlists model layout
 	signoff sim benches/sweeps.toml sweeps --corner $(CORNERS) -j 3 --out build/sweeps || status=1; \
 	python3 -m measure.sweeps record build/sweeps $(CORNERS) > doc/sweeps.rst || status=1; \
 	exit $$status
+
+# The datasheet's curves. The runs land in build/plots, and the PNGs in doc/ are generated and committed.
+plots: netlists model layout layout-png
+	python3 -m pip install --quiet --disable-pip-version-check matplotlib
+	signoff sim $(CONFIG) bandwidth --corner tt,ss_hot,ss_hot_lowrc --samples 0 -j 3 --out build/plots/bandwidth
+	signoff sim $(CONFIG) test_mode --corner $(CORNERS) --samples 0 -j 3 --out build/plots/test_mode
+	signoff sim $(CONFIG) quadrature --corner $(CORNERS) --samples 0 -j 3 --out build/plots/quadrature
+	signoff sim $(CONFIG) quadrature --corner tt -j 3 --out build/plots/quadrature_mismatch
+	signoff sim $(CONFIG) compression --corner ss_cold --samples 0 --out build/plots/compression
+	python3 -m measure.plots build/plots doc
+
+# The datasheet's results table, from the values of the last make signoff
+datasheet-table:
+	python3 -m measure.datasheet $(CONFIG) build/signoff/downconverter/spec/values.csv \
+	    "make signoff on commit $$(git rev-parse --short HEAD)" > doc/datasheet_results.rst
 
 clean:
 	rm -rf build
