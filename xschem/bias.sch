@@ -5,23 +5,25 @@ K {}
 V {}
 S {}
 E {}
-T {REFERENCE} -40 -100 0 0 0.4 0.4 {}
-T {PMOS DISTRIBUTION} 160 -330 0 0 0.4 0.4 {}
-T {WIRE LOADS} 440 -20 0 0 0.4 0.4 {}
-T {long for matching and output resistance} 240 -290 0 0 0.25 0.25 {}
-T {Vsd down to 0.35 V at 100 uA. The mixer outputs are four units, 0.4 mA each.} 240 -270 0 0 0.25 0.25 {}
-T {The pMOS are lvt so that pbias sits near the input diode voltage. The nMOS pair then sees nearly equal Vds at 1.62 V, which a regular pMOS diode (1.3 V Vsg cold) does not allow.} 160 -420 0 0 0.25 0.25 {}
-T {unit copy of the input diode, L=4 against DIBL} 240 40 0 0 0.25 0.25 {}
-T {wire estimate} 440 160 0 0 0.25 0.25 {}
-C {devices/ipin.sym} -300 -500 0 0 {name=p1 lab=IBIAS}
-C {devices/opin.sym} -200 -500 0 0 {name=p2 lab=IB_BAL}
-C {devices/opin.sym} -200 -470 0 0 {name=p3 lab=IB_MIXI}
-C {devices/opin.sym} -200 -440 0 0 {name=p4 lab=IB_MIXQ}
-C {devices/opin.sym} -200 -410 0 0 {name=p5 lab=IB_VGAI}
-C {devices/opin.sym} -200 -380 0 0 {name=p6 lab=IB_VGAQ}
-C {devices/iopin.sym} -300 -470 0 0 {name=p7 lab=VDD}
-C {devices/iopin.sym} -300 -440 0 0 {name=p8 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MNIN
+T {REFERENCE} -440 -40 0 0 0.4 0.4 {}
+T {PMOS DISTRIBUTION} -200 -560 0 0 0.4 0.4 {}
+T {WIRE LOADS} 420 100 0 0 0.4 0.4 {}
+T {long for matching and output resistance} -200 -445 0 0 0.25 0.25 {}
+T {Vsd down to 0.35 V at 100 uA. The mixer outputs are four units, 0.4 mA each.} -200 -420 0 0 0.25 0.25 {}
+T {The pMOS are lvt so that pbias sits near the input diode voltage.
+The nMOS pair then sees nearly equal Vds at 1.62 V, which a regular
+pMOS diode (1.3 V Vsg cold) does not allow.} -200 -510 0 0 0.25 0.25 {}
+T {unit copy of the input diode, L=4 against DIBL} -120 220 0 0 0.25 0.25 {}
+T {wire estimate} 420 140 0 0 0.25 0.25 {}
+C {devices/ipin.sym} -440 -660 0 0 {name=p1 lab=IBIAS}
+C {devices/opin.sym} -340 -660 0 0 {name=p2 lab=IB_BAL}
+C {devices/opin.sym} -340 -630 0 0 {name=p3 lab=IB_MIXI}
+C {devices/opin.sym} -340 -600 0 0 {name=p4 lab=IB_MIXQ}
+C {devices/opin.sym} -340 -570 0 0 {name=p5 lab=IB_VGAI}
+C {devices/opin.sym} -340 -540 0 0 {name=p6 lab=IB_VGAQ}
+C {devices/iopin.sym} -440 -630 0 0 {name=p7 lab=VDD}
+C {devices/iopin.sym} -440 -600 0 0 {name=p8 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} -280 160 0 1 {name=MNIN
 L=4
 W=20
 nf=2
@@ -35,11 +37,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=IBIAS}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=IBIAS}
-C {devices/lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MNMIRROR
+C {sky130_fd_pr/nfet_01v8.sym} -160 160 0 0 {name=MNMIRROR
 L=4
 W=20
 nf=2
@@ -53,11 +51,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 -30 0 0 {name=l5 sig_type=std_logic lab=pbias}
-C {devices/lab_pin.sym} 180 0 0 0 {name=l6 sig_type=std_logic lab=IBIAS}
-C {devices/lab_pin.sym} 220 30 0 0 {name=l7 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 220 0 0 0 {name=l8 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -200 0 0 {name=MPDIODE
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -120 -220 0 1 {name=MPDIODE
 L=3
 W=240
 nf=24
@@ -71,11 +65,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 -230 0 0 {name=l9 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 180 -200 0 0 {name=l10 sig_type=std_logic lab=pbias}
-C {devices/lab_pin.sym} 220 -170 0 0 {name=l11 sig_type=std_logic lab=pbias}
-C {devices/lab_pin.sym} 220 -200 0 0 {name=l12 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -200 0 0 {name=MPBAL
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 120 -220 0 0 {name=MPBAL
 L=3
 W=240
 nf=24
@@ -89,11 +79,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 -230 0 0 {name=l13 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 380 -200 0 0 {name=l14 sig_type=std_logic lab=pbias}
-C {devices/lab_pin.sym} 420 -170 0 0 {name=l15 sig_type=std_logic lab=IB_BAL}
-C {devices/lab_pin.sym} 420 -200 0 0 {name=l16 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 550 -200 0 0 {name=MPMIXI
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 -220 0 0 {name=MPMIXI
 L=3
 W=960
 nf=96
@@ -107,11 +93,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 570 -230 0 0 {name=l17 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 530 -200 0 0 {name=l18 sig_type=std_logic lab=pbias}
-C {devices/lab_pin.sym} 570 -170 0 0 {name=l19 sig_type=std_logic lab=IB_MIXI}
-C {devices/lab_pin.sym} 570 -200 0 0 {name=l20 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -200 0 0 {name=MPMIXQ
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 -220 0 0 {name=MPMIXQ
 L=3
 W=960
 nf=96
@@ -125,11 +107,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 720 -230 0 0 {name=l21 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 680 -200 0 0 {name=l22 sig_type=std_logic lab=pbias}
-C {devices/lab_pin.sym} 720 -170 0 0 {name=l23 sig_type=std_logic lab=IB_MIXQ}
-C {devices/lab_pin.sym} 720 -200 0 0 {name=l24 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 850 -200 0 0 {name=MPVGAI
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 -220 0 0 {name=MPVGAI
 L=3
 W=240
 nf=24
@@ -143,11 +121,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 870 -230 0 0 {name=l25 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 830 -200 0 0 {name=l26 sig_type=std_logic lab=pbias}
-C {devices/lab_pin.sym} 870 -170 0 0 {name=l27 sig_type=std_logic lab=IB_VGAI}
-C {devices/lab_pin.sym} 870 -200 0 0 {name=l28 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -200 0 0 {name=MPVGAQ
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 920 -220 0 0 {name=MPVGAQ
 L=3
 W=240
 nf=24
@@ -161,49 +135,105 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1020 -230 0 0 {name=l29 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 980 -200 0 0 {name=l30 sig_type=std_logic lab=pbias}
-C {devices/lab_pin.sym} 1020 -170 0 0 {name=l31 sig_type=std_logic lab=IB_VGAQ}
-C {devices/lab_pin.sym} 1020 -200 0 0 {name=l32 sig_type=std_logic lab=VDD}
-C {devices/capa.sym} 440 100 0 0 {name=CwBAL
+C {devices/capa.sym} 200 -40 0 0 {name=CwBAL
 m=1
 value=20f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 440 70 0 0 {name=l33 sig_type=std_logic lab=IB_BAL}
-C {devices/lab_pin.sym} 440 130 0 0 {name=l34 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 560 100 0 0 {name=CwMIXI
+C {devices/capa.sym} 400 -40 0 0 {name=CwMIXI
 m=1
 value=20f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 560 70 0 0 {name=l35 sig_type=std_logic lab=IB_MIXI}
-C {devices/lab_pin.sym} 560 130 0 0 {name=l36 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 680 100 0 0 {name=CwMIXQ
+C {devices/capa.sym} 600 -40 0 0 {name=CwMIXQ
 m=1
 value=20f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 680 70 0 0 {name=l37 sig_type=std_logic lab=IB_MIXQ}
-C {devices/lab_pin.sym} 680 130 0 0 {name=l38 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 800 100 0 0 {name=CwVGAI
+C {devices/capa.sym} 800 -40 0 0 {name=CwVGAI
 m=1
 value=20f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 800 70 0 0 {name=l39 sig_type=std_logic lab=IB_VGAI}
-C {devices/lab_pin.sym} 800 130 0 0 {name=l40 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 920 100 0 0 {name=CwVGAQ
+C {devices/capa.sym} 1000 -40 0 0 {name=CwVGAQ
 m=1
 value=20f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 920 70 0 0 {name=l41 sig_type=std_logic lab=IB_VGAQ}
-C {devices/lab_pin.sym} 920 130 0 0 {name=l42 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} -100 0 0 0 {name=CwIBIAS
+C {devices/capa.sym} -420 100 0 0 {name=CwIBIAS
 m=1
 value=10f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} -100 -30 0 0 {name=l43 sig_type=std_logic lab=IBIAS}
-C {devices/lab_pin.sym} -100 30 0 0 {name=l44 sig_type=std_logic lab=VSS}
+N -460 -320 940 -320 {lab=}
+N -460 300 1000 300 {lab=}
+N -460 40 -420 40 {lab=}
+N -420 40 -300 40 {lab=}
+N -300 40 -300 100 {lab=}
+N -300 100 -300 130 {lab=}
+N -420 70 -420 40 {lab=}
+N -420 130 -420 300 {lab=}
+N -300 190 -300 300 {lab=}
+N -260 160 -220 160 {lab=}
+N -220 160 -180 160 {lab=}
+N -220 160 -220 100 {lab=}
+N -220 100 -300 100 {lab=}
+N -140 190 -140 300 {lab=}
+N -140 -250 -140 -320 {lab=}
+N -100 -220 -80 -220 {lab=}
+N -80 -220 -80 -160 {lab=}
+N -80 -160 -140 -160 {lab=}
+N -140 -190 -140 -160 {lab=}
+N -140 -160 -140 130 {lab=}
+N 140 -250 140 -320 {lab=}
+N 140 -190 140 -100 {lab=}
+N 140 -100 140 0 {lab=}
+N 140 -100 200 -100 {lab=}
+N 200 -100 200 -70 {lab=}
+N 200 -10 200 300 {lab=}
+N 340 -250 340 -320 {lab=}
+N 340 -190 340 -100 {lab=}
+N 340 -100 340 0 {lab=}
+N 340 -100 400 -100 {lab=}
+N 400 -100 400 -70 {lab=}
+N 400 -10 400 300 {lab=}
+N 540 -250 540 -320 {lab=}
+N 540 -190 540 -100 {lab=}
+N 540 -100 540 0 {lab=}
+N 540 -100 600 -100 {lab=}
+N 600 -100 600 -70 {lab=}
+N 600 -10 600 300 {lab=}
+N 740 -250 740 -320 {lab=}
+N 740 -190 740 -100 {lab=}
+N 740 -100 740 0 {lab=}
+N 740 -100 800 -100 {lab=}
+N 800 -100 800 -70 {lab=}
+N 800 -10 800 300 {lab=}
+N 940 -250 940 -320 {lab=}
+N 940 -190 940 -100 {lab=}
+N 940 -100 940 0 {lab=}
+N 940 -100 1000 -100 {lab=}
+N 1000 -100 1000 -70 {lab=}
+N 1000 -10 1000 300 {lab=}
+C {devices/lab_pin.sym} -460 -320 0 0 {name=l1 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -460 300 0 0 {name=l2 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -460 40 0 0 {name=l3 sig_type=std_logic lab=IBIAS}
+C {devices/lab_pin.sym} -300 160 0 0 {name=l4 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -140 160 0 1 {name=l5 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -140 -220 0 0 {name=l6 sig_type=std_logic lab=VDD}
+C {devices/lab_wire.sym} -140 -40 0 0 {name=l7 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 140 -220 0 1 {name=l8 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 100 -220 0 0 {name=l9 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 140 0 0 0 {name=l10 sig_type=std_logic lab=IB_BAL}
+C {devices/lab_pin.sym} 340 -220 0 1 {name=l11 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 300 -220 0 0 {name=l12 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 340 0 0 0 {name=l13 sig_type=std_logic lab=IB_MIXI}
+C {devices/lab_pin.sym} 540 -220 0 1 {name=l14 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 500 -220 0 0 {name=l15 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 540 0 0 0 {name=l16 sig_type=std_logic lab=IB_MIXQ}
+C {devices/lab_pin.sym} 740 -220 0 1 {name=l17 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 700 -220 0 0 {name=l18 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 740 0 0 0 {name=l19 sig_type=std_logic lab=IB_VGAI}
+C {devices/lab_pin.sym} 940 -220 0 1 {name=l20 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 900 -220 0 0 {name=l21 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 940 0 0 0 {name=l22 sig_type=std_logic lab=IB_VGAQ}
