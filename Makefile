@@ -12,7 +12,7 @@ SEQUENCER := build/seq/gain_sequencer
 CELL_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .PHONY: all netlists model layout layout-png channel test pytest signoff crossings sweeps review-stuck-hold review-weak-hold \
-	review-noise-injection review-test-toggle sequencer sequencer-bench sequencer-flow plots datasheet-table clean
+	review-noise-injection review-test-toggle sequencer sequencer-bench sequencer-flow plots schematic-png datasheet-table clean
 
 all: netlists model
 
@@ -103,6 +103,17 @@ plots: netlists model layout layout-png
 	signoff sim $(CONFIG) quadrature --corner tt -j 3 --out build/plots/quadrature_mismatch
 	signoff sim $(CONFIG) compression --corner ss_cold --samples 0 --out build/plots/compression
 	python3 -m measure.plots build/plots doc
+
+# The datasheet's schematics, exported by xschem on a virtual display; the PNGs in doc/ are generated and committed.
+schematic-png: netlists
+	python3 -m pip install --quiet --disable-pip-version-check matplotlib
+	@mkdir -p build/schematic-png "$(HOME)/.xschem"
+	for cell in $(CELLS); do \
+	    xvfb-run -a -s "-screen 0 2600x1400x24" xschem -q --rcfile $(XSCHEMRC) --tcl 'set dark_colorscheme 0' \
+	        --command "xschem zoom_full; xschem print png build/schematic-png/$$cell.png 1800 1000; exit" xschem/$$cell.sch \
+	        > build/schematic-png/$$cell.log 2>&1 || exit 1; \
+	    python3 -m measure.plots stamp build/schematic-png/$$cell.png doc/schematic_$$cell.png || exit 1; \
+	done
 
 # The datasheet's results table, from the values of the last make signoff
 datasheet-table:

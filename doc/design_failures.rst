@@ -109,3 +109,21 @@ against 1.105 with the first drawing (full run before the change) and 0.762 on t
 862 s in the channel configuration's benches, 48 s in its fault run, about 50 s in the lo_quadrature
 configuration (DRC, LVS, extraction, its bench and its fault), and the rest in set-up, netlists, the layout
 and the measurement tests.
+
+Wire resistance of the drawn LO block not extracted
+---------------------------------------------------
+The second release judged the drawn lo_quadrature with a capacitance-only extraction, which held its
+phase error at 1.095 degrees worst. Read again with wire resistance (``parasitics = "rc"``), the same
+drawing gave 4.5 to 9.6 degrees over the five corners, about 6 at tt, against the 3-degree row (review
+of the second release, R20). The cause was the floor plan: each phase's resistors lay in one row and
+its capacitors in another, joined by long 0.5 um metal2 lines, so every polyphase node carried tens of
+ohms that differed from phase to phase, and the chains' supply rails ran the length of the block on
+metal1 alone. The filter was redrawn so that each of the ten slots holds its own stage-1 resistor beside
+its stage-1 capacitors and its stage-2 resistor string beside its stage-2 capacitors; the stage outputs
+run on 3 um metal2 between 0.5 um VSS shields with via arrays at every change of layer, and the chains
+sit centred over the filter. Metal3 straps 2.4 um wide now run over the chains' VDD and VSS rails, tied
+down at every source column and at the test inverter. ``signoff/lo_quadrature.toml`` extracts with
+wire resistance from this release on. Its run gives 0.153 to 1.123 degrees (tt, 2.50 GHz to ss_hot,
+2.50 GHz) and the block grows from 21,937 to 27,966 um\ :sup:`2`. The channel configuration still
+simulates the capacitance-only extraction, which keeps its benches within the CI time; see the drawn
+LO block note.

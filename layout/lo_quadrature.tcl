@@ -158,6 +158,7 @@ proc mos_wire {name x spine rail} {
         via1 $cx $source_y
         vwire m2 $cx $source_y $rail 0.32
         via1 $cx $rail
+        via2 $cx $rail
     }
     set drains {}
     for {set c 1} {$c <= $fingers} {incr c 2} {
@@ -221,9 +222,12 @@ via1 $g_x $rb_y
 vwire m2 $g_x [expr {$cc_top + 0.2}] [expr {$spine_bottom + 0.32}] 0.32
 via1 $g_x [expr {$spine_bottom + 0.16}]
 
-# Rails and well
+# Rails and well. Each rail has a metal3 strap over it, fed by a via2 on every source column, because
+# the metal1 rails alone lost 113 to 150 mV along the four chains.
 tap p 0 [expr {$vss_y - 0.2}] $chain_width [expr {$vss_y + 0.2}]
 tap n 0 [expr {$vdd_y - 0.2}] $chain_width [expr {$vdd_y + 0.2}]
+hwire m3 $vss_y 0 $chain_width 2.4
+hwire m3 $vdd_y 0 $chain_width 2.4
 rect nwell 0 $well_bottom $chain_width $well_top
 
 # Hold pair; its gates are tied by chain type at the top level, and every
@@ -239,6 +243,7 @@ foreach {source drain rail} [list $nsource $ndrain $vss_y $psource $pdrain $vdd_
     via1 $hold_source $source
     vwire m2 $hold_source $source $rail 0.32
     via1 $hold_source $rail
+    via2 $hold_source $rail
     via1 $hold_drain $drain
     hwire m2 $drain [expr {$hold_drain - 0.16}] [expr {$g_x + 0.16}] 0.32
     via1 $g_x $drain
@@ -293,44 +298,50 @@ vwire m3 $hold_x [expr {$tie_y - 0.26}] [expr {$test_y + 0.2}] 0.4
 rect m1 [expr {$hold_x - 0.145}] [expr {$pfet_top + 0.205}] [expr {$hold_x + 0.145}] [expr {$vdd_y - 0.25}]
 
 # FILTER
-# Rows from the bottom: IN channel, stage-1 R and C, A channel, stage-2 R strings
-# (C5-C8 to their right), B channel. Every channel alternates shield and signal.
-# Each stage-2 string is one kit cell of two units sharing the middle head, so every
-# phase has two mid nodes of one head each, which LVS merges into m_ip and so on.
-# A line joining the two heads, as the schematic draws it, put 20 fF on the mid node
-# and cost 0.4 degrees at ss_hot, 2.5 GHz.
+# Rows from the bottom: IN channel, stage-1 row, A channel, stage-2 row, B channel. Each of the ten slots
+# holds one unit of every element of its phase, a stage-1 resistor beside a stage-1 capacitor and a
+# stage-2 string beside a stage-2 capacitor, so each resistor meets its capacitor inside the slot and the
+# channels carry only what passes between slots. Signal lines are 3 um wide and every tap is a via array,
+# because with 0.5 um lines the wire between a resistor and its capacitor reached 20 to 58 ohm.
+# Each stage-2 string is one kit cell of two units sharing the middle head, so every phase has two mid
+# nodes of one head each, which LVS merges into m_ip and so on. A line joining the two heads, as the
+# schematic draws it, put 20 fF on the mid node and cost 0.4 degrees at ss_hot, 2.5 GHz.
 load lo_quadrature -silent
 
-set line_pitch 0.9
-set filter_right 213.0
-set r_pitch 6.21
-set r_left 3.0
-set c_pitch 14.4
-set c_left 74.8              ;# kit cell origin of the first capacitor slot
+set signal_width 3.0
+set shield_width 0.5
+set line_gap 0.4
+set slot_pitch 21.5
+set slot_left 1.5
+set r_offset 3.0             ;# resistor centre from the slot's left edge
+set plate_offset 14.2        ;# capacitor plate centre from the slot's left edge
+set filter_right [expr {$slot_left + 10 * $slot_pitch + 1.5}]
 set signal_x1 1.5
 set c1_half [expr {($stage1_cap + 0.4) / 2.0}]
 set c2_half [expr {($stage2_cap + 0.4) / 2.0}]
 set string_half 7.985        ;# kit cell of the stage-2 strings, poly to poly
 
-# Lines from y0 up; returns the shield centres and the top edge
+# Lines from y0 up, shields between signals; returns the shield centres and the top edge
 proc channel {y0 nets} {
-    global line line_pitch filter_right signal_x1
+    global line line_half signal_width shield_width line_gap filter_right signal_x1
     set shields {}
-    set i 0
+    set y $y0
     foreach net [concat S [join [lmap n $nets {list $n S}]]] {
-        set y [expr {$y0 + 0.25 + $i * $line_pitch}]
+        set w [expr {$net eq "S" ? $shield_width : $signal_width}]
+        set centre [expr {$y + $w / 2.0}]
         if {$net eq "S"} {
-            hwire m2 $y 0.2 [expr {$filter_right - 0.2}] 0.5
-            via1 0.5 $y
-            via1 [expr {$filter_right - 0.5}] $y
-            lappend shields $y
+            hwire m2 $centre 0.2 [expr {$filter_right - 0.2}] $w
+            via1 0.5 $centre
+            via1 [expr {$filter_right - 0.5}] $centre
+            lappend shields $centre
         } else {
-            hwire m2 $y $signal_x1 [expr {$filter_right - 1.5}] 0.5
-            set line($net) $y
+            hwire m2 $centre $signal_x1 [expr {$filter_right - 1.5}] $w
+            set line($net) $centre
+            set line_half($net) [expr {$w / 2.0}]
         }
-        incr i
+        set y [expr {$y + $w + $line_gap}]
     }
-    return [list $shields [expr {$y + 0.25}]]
+    return [list $shields [expr {$y - $line_gap}]]
 }
 
 # Line of a net, or for VSS the shield nearest to y
@@ -340,6 +351,33 @@ proc target {net shields y} {
     set best [lindex $shields 0]
     foreach s $shields { if {abs($s - $y) < abs($best - $y)} { set best $s } }
     return $best
+}
+
+# Half the width of the line a tap lands on
+proc half_of {net} {
+    global line_half shield_width
+    if {$net eq "VSS"} { return [expr {$shield_width / 2.0}] }
+    return $line_half($net)
+}
+
+# Via arrays onto a line: columns at x offsets, rows up the line's width
+proc tap_rows {net y pitch} {
+    set count [expr {max(1, int((2 * [half_of $net] - 0.4) / $pitch) + 1)}]
+    set rows {}
+    for {set k 0} {$k < $count} {incr k} { lappend rows [expr {$y + ($k - ($count - 1) / 2.0) * $pitch}] }
+    return $rows
+}
+
+proc m1_tap {net x y} {
+    foreach row [tap_rows $net $y 0.6] { foreach dx {-0.3 0.3} { via1 [expr {$x + $dx}] $row } }
+}
+
+proc m3_tap {net x y} {
+    foreach row [tap_rows $net $y 0.8] { via2 $x $row }
+}
+
+proc m4_tap {net x y} {
+    foreach row [tap_rows $net $y 0.8] { via3 $x $row; via2 $x $row }
 }
 
 lassign [channel 2.0 {LO_P LO_N}] in_shields top
@@ -359,59 +397,59 @@ tap p 0.3 [expr {$filter_top - 0.5}] [expr {$filter_right - 0.3}] [expr {$filter
 
 # Resistor columns: in -> a -> m -> b, heads joined across each channel in metal1.
 # A dummy string is strapped over its whole length, so its middle head is on VSS too.
-set r_center [expr {$r_left + 2.865 + 4.5 * $r_pitch}]
-place [kitcell res_high_po_5p73 l $filter_res_length nx 10 guard 0] $r_center $row_x_y
-place [kitcell res_high_po_5p73 l $filter_res_length nx 10 m 2 roverlap 1 guard 0] $r_center $string_y
+set r1_cell [kitcell res_high_po_5p73 l $filter_res_length guard 0]
+set r2_cell [kitcell res_high_po_5p73 l $filter_res_length m 2 roverlap 1 guard 0]
 set j 0
 foreach phase $slots {
-    set x [expr {$r_left + 2.865 + $j * $r_pitch}]
+    set x [expr {$slot_left + $j * $slot_pitch + $r_offset}]
+    place $r1_cell $x $row_x_y
+    place $r2_cell $x $string_y
     if {$phase eq "D"} {
         set in VSS; set a VSS; set b VSS
     } else {
         set in $stage1_input($phase); set a a_$phase; set b b_$phase
     }
     set y [target $in $in_shields $row_x_y]
-    vwire m1 $x [expr {$y - 0.16}] [expr {$row_x_y - 2.5}] 1.0
-    via1 $x $y
+    vwire m1 $x [expr {$y - [half_of $in]}] [expr {$row_x_y - 2.5}] 1.0
+    m1_tap $in $x $y
     vwire m1 $x [expr {$row_x_y + 2.5}] [expr {$string_y - 6.5}] 1.0
-    via1 $x [target $a $a_shields 0]
+    m1_tap $a $x [target $a $a_shields 0]
     set y [target $b $b_shields 0]
-    vwire m1 $x [expr {$string_y + 6.5}] [expr {$y + 0.16}] 1.0
-    via1 $x $y
+    vwire m1 $x [expr {$string_y + 6.5}] [expr {$y + [half_of $b]}] 1.0
+    m1_tap $b $x $y
     if {$phase eq "D"} { vwire m1 $x [expr {$string_y - 6.5}] [expr {$string_y + 6.5}] 1.0 }
     incr j
 }
 
-# Capacitor slots: stage 1 between IN and A, stage 2 under B.
+# Capacitors: stage 1 between IN and A, stage 2 under B.
 # Top plates leave in metal4 left of centre, bottom plates in metal3 right of centre.
 set c1_cell [kitcell cap_mim_m3_1 w $stage1_cap l $stage1_cap]
 set c2_cell [kitcell cap_mim_m3_1 w $stage2_cap l $stage2_cap]
 # One capacitor: top plate in metal4 at top_x up to its line, bottom plate in metal3 at bottom_x
-# down to its line; a dummy's plates go to the nearest shield.
-proc cap_slot {cell origin cy half top_x top top_shields top_near bottom_x bottom bottom_shields bottom_near} {
-    place $cell $origin $cy
+# down to its line; a dummy's plates go to the nearest shield. The kit cell origin sits 0.73 right
+# of the plate centre.
+proc cap_slot {cell plate cy half top_x top top_shields top_near bottom_x bottom bottom_shields bottom_near} {
+    place $cell [expr {$plate + 0.73}] $cy
     set y [target $top $top_shields $top_near]
-    vwire m4 $top_x [expr {$cy + $half - 1.0}] [expr {$y + 0.25}] 1.0
-    via3 $top_x $y
-    via2 $top_x $y
+    vwire m4 $top_x [expr {$cy + $half - 1.0}] [expr {$y + [half_of $top]}] 1.0
+    m4_tap $top $top_x $y
     set y [target $bottom $bottom_shields $bottom_near]
-    vwire m3 $bottom_x [expr {$y - 0.25}] [expr {$cy - $half + 0.4}] 1.0
-    via2 $bottom_x $y
+    vwire m3 $bottom_x [expr {$y - [half_of $bottom]}] [expr {$cy - $half + 0.4}] 1.0
+    m3_tap $bottom $bottom_x $y
 }
 
 set j 0
 foreach phase $slots {
-    set origin [expr {$c_left + $j * $c_pitch}]
-    set plate [expr {$origin - 0.73}]
+    set plate [expr {$slot_left + $j * $slot_pitch + $plate_offset}]
     if {$phase eq "D"} {
         set top1 VSS; set bottom1 VSS; set top2 VSS; set bottom2 VSS
     } else {
         set top1 a_$phase; set bottom1 $stage1_cap_bottom($phase)
         set top2 b_$phase; set bottom2 $stage2_cap_bottom($phase)
     }
-    cap_slot $c1_cell $origin $row_x_y $c1_half [expr {$plate - 3.0}] \
+    cap_slot $c1_cell $plate $row_x_y $c1_half [expr {$plate - 3.0}] \
         $top1 $a_shields [expr {$a_y0 + 4.0}] [expr {$plate + 3.0}] $bottom1 $in_shields $row_x_y
-    cap_slot $c2_cell $origin $c2_y $c2_half [expr {$plate - 1.5}] \
+    cap_slot $c2_cell $plate $c2_y $c2_half [expr {$plate - 1.5}] \
         $top2 $b_shields [expr {$b_y0 + 2.5}] [expr {$plate + 3.0}] $bottom2 $a_shields $string_y
     incr j
 }
@@ -419,7 +457,7 @@ foreach phase $slots {
 # CHAINS
 # I+ | I- and Q+ | Q- are mirror pairs. Each riser leaves its b line and climbs to the
 # coupling cap; the jog makes every riser as long as the one from the lowest line.
-set chain_x 3.0
+set chain_x [grid [expr {($filter_right - 4 * $chain_width - 5.0) / 2.0}]]
 set chain_y [expr {$filter_top + 1.8}]
 set jog_y [expr {$filter_top + 0.6}]
 set lowest $line(b_ip)
@@ -440,9 +478,8 @@ foreach phase $phases {
     set riser [expr {$origin + $sign * $cc_x}]
     set jog [expr {$line(b_$phase) - $lowest}]
     set start [expr {$riser - $jog}]
-    via2 $start $line(b_$phase)
-    via3 $start $line(b_$phase)
-    vwire m4 $start [expr {$line(b_$phase) - 0.25}] [expr {$jog_y + 0.5}] 1.0
+    m4_tap b_$phase $start $line(b_$phase)
+    vwire m4 $start [expr {$line(b_$phase) - [half_of b_$phase]}] [expr {$jog_y + 0.5}] 1.0
     hwire m4 $jog_y [expr {$start - 0.5}] [expr {$riser + 0.5}] 1.0
     vwire m4 $riser [expr {$jog_y - 0.5}] [expr {$chain_y + $cc_bottom + 1.4}] 1.0
     set out($phase) [expr {$origin + $sign * $output_x}]
@@ -467,6 +504,8 @@ foreach {y rail} [list $nsource [expr {$chain_y + $vss_y}] $psource [expr {$chai
     via1 $source $y
     vwire m2 $source $y $rail 0.32
     via1 $source $rail
+    via2 $source $rail
+    hwire m3 $rail $chains_right $test_right 2.4
 }
 via1 $drain $ndrain
 via1 $drain $pdrain
@@ -489,8 +528,8 @@ hwire m1 [expr {$chain_y + $vss_y}] 0.2 [expr {$chain_x + 0.5}] 0.6
 # PORTS
 set top [expr {$chain_y + $chain_top + 2.5}]
 set lo_x1 -3.0
-pin LO_P m2 $lo_x1 [expr {$line(LO_P) - 0.25}] $signal_x1 [expr {$line(LO_P) + 0.25}] 1
-pin LO_N m2 $lo_x1 [expr {$line(LO_N) - 0.25}] $signal_x1 [expr {$line(LO_N) + 0.25}] 2
+pin LO_P m2 $lo_x1 [expr {$line(LO_P) - 0.25}] [expr {$signal_x1 + 0.5}] [expr {$line(LO_P) + 0.25}] 1
+pin LO_N m2 $lo_x1 [expr {$line(LO_N) - 0.25}] [expr {$signal_x1 + 0.5}] [expr {$line(LO_N) + 0.25}] 2
 pin TEST m3 $test_right [expr {$chain_y + $test_y - 0.2}] [expr {$test_right + 1.0}] [expr {$chain_y + $test_y + 0.2}] 3
 set index 4
 foreach phase $phases name {LOI_P LOI_N LOQ_P LOQ_N} {

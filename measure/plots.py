@@ -96,6 +96,25 @@ def save(figure, path):
     figure.savefig(path, dpi=90, metadata={"Description": NOTE})
 
 
+SCHEMATIC_NOTE = "Exported from xschem by make schematic-png (xschem print png, then python3 -m measure.plots stamp)"
+
+
+def stamp(source, target, note=SCHEMATIC_NOTE):
+    """Copy a PNG that a tool exported, with a note that says which make target made it."""
+    import matplotlib.image
+
+    source = Path(source)
+    if not source.is_file():
+        raise MeasureError(f"{source}: no exported picture")
+    try:
+        pixels = matplotlib.image.imread(source)
+    except (OSError, ValueError, SyntaxError) as error:
+        raise MeasureError(f"{source}: not a PNG ({error})") from error
+    if pixels.ndim != 3 or pixels.shape[0] < 100 or pixels.shape[1] < 100:
+        raise MeasureError(f"{source}: a picture of {pixels.shape} is not a schematic")
+    matplotlib.image.imsave(target, pixels, metadata={"Description": note})
+
+
 def main(root, out):
     import matplotlib
 
@@ -170,8 +189,11 @@ def main(root, out):
 
 if __name__ == "__main__":
     try:
-        if len(sys.argv) != 3:
-            sys.exit("usage: python3 -m measure.plots RUN_FOLDER OUT_FOLDER")
-        main(sys.argv[1], sys.argv[2])
+        if len(sys.argv) == 4 and sys.argv[1] == "stamp":
+            stamp(sys.argv[2], sys.argv[3])
+        elif len(sys.argv) == 3:
+            main(sys.argv[1], sys.argv[2])
+        else:
+            sys.exit("usage: python3 -m measure.plots RUN_FOLDER OUT_FOLDER | stamp EXPORTED.png OUT.png")
     except MeasureError as error:
         sys.exit(f"plots: {error}")

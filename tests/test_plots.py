@@ -1,5 +1,7 @@
+import numpy as np
 import pytest
 
+from measure import plots
 from measure.plots import phase_errors
 from measure.waves import MeasureError
 
@@ -31,3 +33,31 @@ def test_missing_mismatch_run_fails(tmp_path):
     path.write_text(HEAD + "phase_error,tt flo=2400000000.0,0.4,deg,schematic\n")
     with pytest.raises(MeasureError):
         phase_errors(path, tmp_path / "none.csv")
+
+
+def test_stamp_keeps_the_picture_and_adds_the_note(tmp_path):
+    import matplotlib.image
+
+    pixels = np.zeros((120, 200, 4))
+    pixels[..., 3] = 1.0
+    pixels[10:20, 30:190, 0] = 1.0  # a red bar on black, not symmetric in either axis
+    matplotlib.image.imsave(tmp_path / "exported.png", pixels)
+    plots.stamp(tmp_path / "exported.png", tmp_path / "out.png", note="made by a test")
+    again = matplotlib.image.imread(tmp_path / "out.png")
+    assert again.shape == (120, 200, 4)
+    assert np.allclose(again, pixels, atol=1 / 255)
+    assert b"made by a test" in (tmp_path / "out.png").read_bytes()
+
+
+def test_stamp_refuses_a_missing_garbled_or_tiny_picture(tmp_path):
+    import matplotlib.image
+
+    with pytest.raises(MeasureError, match="no exported picture"):
+        plots.stamp(tmp_path / "absent.png", tmp_path / "out.png")
+    (tmp_path / "garbled.png").write_bytes(b"\x89PNG\r\n\x1a\nnot really")
+    with pytest.raises(MeasureError, match="not a PNG"):
+        plots.stamp(tmp_path / "garbled.png", tmp_path / "out.png")
+    matplotlib.image.imsave(tmp_path / "tiny.png", np.ones((10, 10, 4)))
+    with pytest.raises(MeasureError, match="not a schematic"):
+        plots.stamp(tmp_path / "tiny.png", tmp_path / "out.png")
+    assert not (tmp_path / "out.png").exists()
