@@ -12,7 +12,7 @@ SEQUENCER := build/seq/gain_sequencer
 CELL_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .PHONY: all netlists model layout layout-png channel test pytest signoff crossings sweeps review-stuck-hold review-weak-hold \
-	review-noise-injection review-test-toggle sequencer sequencer-bench sequencer-flow plots schematic-png datasheet-table clean
+	review-noise-injection review-test-toggle review-rail-droop sequencer sequencer-bench sequencer-flow plots schematic-png datasheet-table clean
 
 all: netlists model
 
@@ -141,6 +141,11 @@ review-test-toggle: netlists
 # static and with it switching. It prints how much the switching mixer rejects the tone (rejection_db).
 review-noise-injection: netlists layout
 	signoff sim benches/review.toml noise_injection --corner tt --out build/review/noise_injection
+
+# Review of the second release R21: supply collapse at the four output inverters of the drawn block,
+# extracted with wire resistance, at tt and ss_hot (collapse_worst_mv, collapse_spread_mv).
+review-rail-droop: netlists layout
+	signoff sim benches/review_lo.toml rail_droop --corner tt,ss_hot -j 2 --out build/review/rail_droop
 
 # Design review R13: the test-mode bench on a copy whose I- hold is too weak to pull its switch gate
 # to the rail. The test_mode_hold row must fail there, so signoff sim exits non-zero. As above, the run
