@@ -201,3 +201,62 @@ above, with lo_quadrature extracted, except where a schematic run is named.
      - low
      - Stated in the port table of the README, and to go into the datasheet.
      - README port table.
+
+Review of the second release
+----------------------------
+
+The drawn lo_quadrature, its extraction, and the mismatch and crossing results of the second release
+were then read by a reviewer who had no part in them and was given only the specification, the plan and
+those results. The reviewer re-extracted the block with wire resistance and ran the block's own bench on
+it. Each finding below was fixed in this release. Figures for the second-release drawing come from a
+copy of that release with ``parasitics = "rc"`` set in ``signoff/lo_quadrature.toml`` (``signoff sim
+signoff/lo_quadrature.toml quadrature --corner tt,ss_hot``); figures for this release come from
+``signoff run signoff/lo_quadrature.toml``, which now extracts with wire resistance, and from ``make
+review-rail-droop``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R20
+     - The block was judged on a capacitance-only extraction, which hides the wire resistance. Extracted
+       with it, the second-release drawing gives 5.81 to 6.06 degrees at tt and 4.53 to 4.55 degrees at
+       ss_hot over 2.40 to 2.50 GHz, against the 3-degree row; the reviewer's run put all five corners
+       between 4.5 and 9.6 degrees.
+     - high
+     - Filter redrawn so that each slot holds its resistors beside their capacitors, signal lines 3 um
+       with via arrays, and the block configuration extracts with wire resistance (design failure note
+       "Wire resistance of the drawn LO block not extracted").
+     - ``signoff run signoff/lo_quadrature.toml``: 0.153 degrees (tt, 2.50 GHz) to 1.123 degrees
+       (ss_hot, 2.50 GHz), 0.166 at tt and 2.45 GHz; every corner in ``doc/lo_quadrature.rst``.
+   * - R21
+     - The chains' supply rails were metal1 alone along the whole block. The reviewer read 113 to 150 mV
+       of droop at the chains and 37 mV between chains, enough to shift one chain's delay against
+       another's.
+     - medium
+     - Metal3 straps 2.4 um wide over both rails, tied down by a via2 at every source column and at the
+       test inverter.
+     - ``make review-rail-droop`` prints, for each output inverter, the most that its pMOS sources fall
+       below the VDD pin plus the most that its nMOS sources rise above ground. Second-release drawing:
+       209.8 to 248.3 mV at tt (38.5 mV between outputs), 151.2 to 179.0 mV at ss_hot (27.9 mV). This
+       release: 196.0 to 200.3 mV at tt (4.3 mV), 140.1 to 142.9 mV at ss_hot (2.8 mV). The peaks are
+       local to the switching inverters; what the straps remove is the difference between chains.
+   * - R22
+     - ``doc/lo_quadrature.rst`` said that the extracted phase error errs on the high side because Magic
+       counts metal4 over metal3 inside the MIM capacitors. With wire resistance the error rose six times,
+       so the capacitance-only figure erred low, not high.
+     - low
+     - The claim is withdrawn; the note now gives the extracted figures with wire resistance beside the
+       schematic ones, and says which configuration simulates which extraction.
+     - ``doc/lo_quadrature.rst``, from the runs named there.
+   * - R23
+     - The LO block draws 13.4 to 13.6 mA where the plan budgeted 12 mA.
+     - low
+     - No change: the power row holds with the larger current, and the plan's figure was an estimate
+       before the chains were widened for mismatch (R15).
+     - ``power`` at tt in the full run: see the results table of the datasheet.

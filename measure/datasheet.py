@@ -12,9 +12,9 @@ SOURCES = {
     "model": "model",
     "sequencer": "RTL and mapped cells, Icarus",
     "sequencer_flow": "routed cells, OpenROAD",
-    "quadrature": "extracted lo_quadrature, schematic mixers",
+    "quadrature": "lo_quadrature extracted (C only), schematic mixers",
 }
-DEFAULT_SOURCE = "schematic blocks, extracted lo_quadrature"
+DEFAULT_SOURCE = "schematic blocks, lo_quadrature extracted (C only)"
 
 
 def spec_rows(config):

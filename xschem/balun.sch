@@ -33,6 +33,9 @@ T {2.9p grounds the
 CG gate at the IF} -20 -40 0 0 0.2 0.2 {}
 T {WIRE LOADS} 740 -360 0 0 0.4 0.4 {}
 T {wire estimate} 740 -320 0 0 0.2 0.2 {}
+T {Cw_rf_in: 30 fF of wire and 17 fF
+of Ccouple's bottom plate, metal3 over substrate,
+which the kit's MIM model leaves out} 740 -290 0 0 0.2 0.2 {}
 C {ipin.sym} -1080 -600 0 0 {name=p1 lab=RF_IN}
 C {opin.sym} -980 -600 0 0 {name=p2 lab=BAL_P}
 C {opin.sym} -980 -570 0 0 {name=p3 lab=BAL_N}
@@ -196,7 +199,7 @@ footprint=1206
 device="ceramic capacitor"}
 C {capa.sym} 300 0 0 0 {name=Cw_rf_in
 m=1
-value=30f
+value=47f
 footprint=1206
 device="ceramic capacitor"}
 C {capa.sym} -1060 130 0 0 {name=Cw_ibias

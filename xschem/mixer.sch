@@ -31,6 +31,10 @@ L=0.25 keeps its gds off
 the switch node.} -740 -220 0 0 0.2 0.2 {}
 T {WIRE LOADS} -60 520 0 0 0.4 0.4 {}
 T {wire estimate} -40 560 0 0 0.2 0.2 {}
+T {Cw_rf: 10 fF of wire and 17 fF of the coupling
+capacitor's bottom plate, metal3 over substrate
+(12.4 aF/um2, 41 aF/um on 31.3 um square), which
+the kit's MIM model leaves out. Cneut's is 1 fF, left out.} -40 590 0 0 0.2 0.2 {}
 C {ipin.sym} -1200 -700 0 0 {name=p1 lab=RF_P}
 C {ipin.sym} -1200 -670 0 0 {name=p2 lab=RF_N}
 C {ipin.sym} -1200 -640 0 0 {name=p3 lab=LO_P}
@@ -246,12 +250,12 @@ footprint=1206
 device="ceramic capacitor"}
 C {capa.sym} -180 450 0 0 {name=Cw_rf_p
 m=1
-value=10f
+value=27f
 footprint=1206
 device="ceramic capacitor"}
 C {capa.sym} 180 450 0 1 {name=Cw_rf_n
 m=1
-value=10f
+value=27f
 footprint=1206
 device="ceramic capacitor"}
 C {capa.sym} -1200 100 0 0 {name=Cw_ibias
