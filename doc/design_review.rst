@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any circuit was drawn, by reviewers who saw only the requirements and the plan
 and worked each case by hand. A second reading of the plan against the requirements added R10. Each finding
 below was fixed in the plan, and the last column names the run that now covers it, with what that run gave.
-Figures come from the full run of this release, ``make signoff``: ``signoff run`` on
+Figures in this table and the next come from the full run of the second release, ``make signoff``: ``signoff run`` on
 ``signoff/downconverter.toml`` at the five locked corners, with the balun, mixers, VGAs and bias as
 schematics and lo_quadrature as its extracted layout, and on ``signoff/lo_quadrature.toml``. Figures
 that come from another run name it.
@@ -186,7 +186,8 @@ above, with lo_quadrature extracted, except where a schematic run is named.
        adds 92 to 95 fF on each stage-1 output, 76 to 78 fF on each stage-2 output, 43 fF on each
        coupling-capacitor node and 10.6 fF on each switch-gate output. About a quarter of the filter-node
        figures is metal4 over metal3 inside the MIM capacitors, which Magic counts beside the device model and
-       which is probably not physical, so the extracted phase error errs on the high side.
+       which is probably not physical. The second release concluded that the extracted phase error erred on
+       the high side; that was wrong (R22).
    * - R18
      - The quadrature bench biased the mixers' RF inputs at 0.9 V instead of the balun's level, left out the
        top-level LO wires, and printed no duty cycle.
@@ -259,4 +260,12 @@ review-rail-droop``.
      - low
      - No change: the power row holds with the larger current, and the plan's figure was an estimate
        before the chains were widened for mismatch (R15).
-     - ``power`` at tt in the full run: see the results table of the datasheet.
+     - ``conversion`` at tt in the third release's ``make signoff``: 93.6 mW against the specification's
+       110 mW.
+
+The third release also adds the bottom plates of the 1.9 pF RF coupling capacitors (17 fF each, metal3
+over substrate) to the wire loads of the balun and the mixers, which the kit's MIM model leaves out. In
+the third release's ``make signoff`` that moved the balun pole to 4.58 GHz (ss_hot) to 5.85 GHz
+(ff_cold) and its tilt to 0.35 to 0.51 dB, past the 0.3 dB of R3. The bandwidth of each sideband, which
+the tilt threatens, is judged directly and holds at 184.7 MHz worst (ss_hot) against 170 MHz, and the
+gain at tt fell from 31.18 to 30.97 dB (``make signoff`` before and after the change).

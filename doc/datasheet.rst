@@ -1,0 +1,272 @@
+Downconverter channel datasheet
+===============================
+
+The downconverter is the second conversion of a Ku-band digital beam-forming receiver, in SKY130 at
+1.8 V. It takes the 2.45 GHz IF single-ended from 50 ohm, converts it to differential in a CMOS active
+balun (common gate and common source), and mixes it to baseband in two double-balanced nMOS Gilbert
+mixers driven in quadrature. A two-stage RC polyphase filter followed by four self-biased inverter
+chains makes the quadrature LO from a differential 0 dBm LO. The mixer loads form the first-order
+low-pass that sets the baseband corner near 250 MHz. Two DC-coupled nMOS VGAs with switched source
+degeneration give four gain states about 5 dB apart and drive differential I and Q into 100 ohm. A 2-bit
+gain sequencer lets a production tester step through the states with one strobe line while the LO is
+held static.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 76
+
+   * - Port
+     - Direction
+     - Description
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V, -40 to 85 C
+   * - RF_IN
+     - input
+     - 2.45 GHz IF from 50 ohm. It is DC-coupled on chip and sits at 0.37 V, so the board must place a DC
+       block in series. Grounded through 50 ohm, the pin moves the balun's CG current from 2.3 to 6.1 mA and the
+       return loss from 16.3 to 12.5 dB (design review R19, ``input_match`` at tt on the schematic).
+   * - LO_P, LO_N
+     - input
+     - 2.40 to 2.50 GHz, 0 dBm from 100 ohm differential, DC level 0 V
+   * - IBIAS
+     - input
+     - 100 uA pushed into the pin, from a source with 1 Mohm or more in parallel
+   * - GAIN1, GAIN0
+     - input
+     - gain code in RF mode, 3 is the highest gain
+   * - TEST
+     - input
+     - 1 holds LOI_P and LOQ_P high and LOI_N and LOQ_N low, and hands the gain code to the sequencer
+   * - STROBE
+     - input
+     - each rising edge steps the sequencer's count by one, 3 wraps to 0
+   * - RESET_N
+     - input
+     - 0 clears the sequencer's count to 0, asynchronously
+   * - I_P, I_N, Q_P, Q_N
+     - output
+     - baseband, DC-coupled, for 100 ohm differential and 1 pF per side
+
+GAIN1, GAIN0, TEST, STROBE and RESET_N are 1.8 V CMOS inputs. The benches drive them through 500 ohm with
+200 ps edges, as a tester would.
+
+Application conditions
+----------------------
+
+Every figure below holds under these conditions, which are also those of the benches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Value
+   * - Supply, temperature
+     - 1.62 to 1.98 V, -40 to 85 C
+   * - IF source
+     - 50 ohm, DC-blocked, -40 dBm for the small-signal figures
+   * - LO source
+     - 0 dBm into 100 ohm differential, 2.40 to 2.50 GHz
+   * - Reference current
+     - 100 uA into IBIAS
+   * - Output load
+     - 100 ohm differential and 1 pF on each output
+   * - Corners
+     - tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high passives), ss_hot (1.62 V, 85 C, high passives),
+       ss_hot_lowrc (1.62 V, 85 C, low passives) and ff_cold (1.98 V, -40 C, low passives)
+
+Results
+-------
+
+The table comes from ``make signoff`` on the commit that it names, which runs ``signoff run`` on
+``signoff/downconverter.toml`` and ``signoff/lo_quadrature.toml``. Both ended in SIGNOFF PASS. In the
+channel configuration the balun, mixers, VGAs and bias are schematics with junction areas and estimated
+wire loads, lo_quadrature is its drawn layout extracted with capacitance only, and the gain sequencer is
+its Yosys netlist on the kit's cell transistors. The last column of each row says which netlist made the
+figure. Mismatch rows use 20 samples at tt with a fixed seed. The noise figure is an estimate from
+``.noise`` at the mixers' operating points, because ngspice has no periodic noise analysis; the switching
+mixer is represented by the LO fundamental alone at the low end and by the odd harmonics of a square-wave
+LO at the high end (7.97 to 8.28 dB, SSB 11.29 dB).
+
+.. include:: datasheet_results.rst
+
+The drawn lo_quadrature is judged on its own with wire resistance in ``signoff/lo_quadrature.toml``: its
+phase error at the switch-gate loads is 0.153 to 1.123 degrees (tt at 2.50 GHz to ss_hot at 2.50 GHz)
+against the specification's 3 degrees, with DRC clean and LVS matched (same ``make signoff``). The channel
+simulates the capacitance-only extraction of the same drawing, which keeps CI within its time; the
+figures of both extractions, corner by corner, are in the note on the drawn LO block.
+
+Output compression at ss_cold is -2.23 dBm (I) and -2.33 dBm (Q), with the VGA compressing first (1.85 dB
+of the drop at -29 dBm in, against 0.07 dB in the mixer). The power at tt is 93.6 mW.
+
+Curves
+------
+
+``make plots`` simulates these curves with ``signoff sim`` and draws them with ``measure/plots.py``; each
+PNG says so in its metadata.
+
+.. image:: datasheet_gain_frequency.png
+
+Converted gain at the highest state against baseband frequency, on both sidebands of the LO, at tt and at
+the two corners that bound the bandwidth (ss_hot and ss_hot_lowrc).
+
+.. image:: datasheet_gain_states.png
+
+Gain per state, read in test mode from one strobed transient at each corner.
+
+.. image:: datasheet_phase_error.png
+
+Phase error at the switch gates against LO frequency at the five corners, with the spread of the 20
+mismatch samples at tt.
+
+.. image:: datasheet_compression.png
+
+Output power against input power at the highest state, ss_cold.
+
+Gain control and test mode
+--------------------------
+
+In RF mode GAIN1 and GAIN0 set the VGA code directly. The four states are about 5 dB apart (smallest step
+4.72 dB at ss_cold) and span 15.6 to 16.4 dB over the corners.
+
+In test mode the tester sets TEST, turns the LO off and applies a 1 MHz tone at RF_IN. The inverter
+chains then hold each mixer's switches static, so the mixers pass the tone to the VGAs as linear
+amplifiers, and the tester reads each gain state at 1 MHz without an LO. The sequence the ``test_mode``
+bench runs, at every corner, is:
+
+1. TEST is held at 1 and the 1 MHz tone at -40 dBm is on, with GAIN1 and GAIN0 low.
+2. RESET_N is released at 0.5 us, and the code reads 0.
+3. Four STROBE edges, at 4.1, 5.6, 7.1 and 8.6 us, step the code to 1, 2, 3 and back to 0.
+4. Each code is read over one 1 MHz period that ends 0.1 us before the next edge.
+
+Each test-mode step is held to its RF-mode step within 0.5 dB (0.123 dB worst, ss_cold). The gain after
+the fourth strobe matches the gain after reset within 0.1 dB, which shows the wrap (0.018 dB worst). A
+test-mode gain within 0 to 4 dB of the RF-mode gain and switch gates held within 90% of their rails are
+project rows that catch a weak hold, which the steps alone would not. ``make review-test-toggle`` runs the
+sequencer's cells at transistor level through a TEST toggle inside a strobe, and the code stays defined at
+tt, ss_cold and ff_cold.
+
+The sequencer is synthesisable SystemVerilog. Its self-checking bench and its reset test run in Icarus on
+the RTL and on the mapped netlist, and the stock OpenROAD flow for sky130_fd_sc_hd routes it with no
+violation, with 3.797 ns of setup slack and 0.177 ns of hold slack at the slow and fast corners with a 5%
+derate.
+
+Behavioural model
+-----------------
+
+``model/downconverter_model.va`` is a Verilog-A model of the channel, compiled with OpenVAF (``make
+model``). It holds the gain of each state, the first-order baseband pole, tanh output compression, the I/Q
+gain and phase imbalance, the input resistance, and the output resistance and common mode. The ``model``
+bench fits its parameters at each corner from block runs (the whole channel for the front end and the
+pole, the VGA and bias alone for the gain states and compression), then runs the model in the
+conversion, bandwidth and compression benches. Its conversion gain agrees with the transistors' within
+0.5 dB at every corner (0.089 dB worst, ss_hot_lowrc). The model's own figures, from the same ``make
+signoff``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain error (dB)
+     - Bandwidth (MHz)
+     - Image rejection (dB)
+     - OP1dB (dBm)
+     - Fitted pole (MHz)
+   * - tt
+     - 0.057
+     - 246.8 to 247.5
+     - 60.7
+     - -3.40
+     - 248.1
+   * - ss_cold
+     - 0.013
+     - 206.4 to 206.8
+     - 38.8
+     - -3.55
+     - 207.8
+   * - ss_hot
+     - 0.058
+     - 200.0 to 200.4
+     - 39.3
+     - -3.25
+     - 201.2
+   * - ss_hot_lowrc
+     - 0.089
+     - 313.4 to 313.6
+     - 56.6
+     - -4.10
+     - 315.2
+   * - ff_cold
+     - 0.009
+     - 327.5 to 328.9
+     - 42.2
+     - -3.71
+     - 330.0
+
+The model compresses about 1.2 dB earlier than the transistors at ss_cold (-3.55 against -2.23 dBm). Its
+tanh limit is fitted to the VGA's DC transfer, and the model's OP1dB is its own figure, not held to a row. ``make sweeps`` runs the long records on the model
+(two-tone IIP3 and IM3, image rejection over the IF band) at every corner; the results are in the sweeps
+note.
+
+Reference design
+----------------
+
+The IF stage of "A 15 GHz two-channel SiGe BiCMOS down-converter for digital beam-forming satellite
+receivers" (Section II, Design, and Section III, Measurements) has the same architecture in a 0.18 um
+SiGe BiCMOS process at 3.3 V, with pMOS VGAs and LO amplifiers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Reference IF stage
+     - This channel (``make signoff``)
+   * - Gain
+     - 25.5 dB, simulated
+     - 30.97 dB at tt, 24.35 dB worst (ss_hot_lowrc), schematic
+   * - Noise figure
+     - 7.2 dB, simulated
+     - 7.97 to 8.28 dB DSB at tt, estimated from ``.noise``
+   * - Bandwidth
+     - 200 MHz simulated, 170 MHz measured for the whole receiver
+     - 235.9 to 263.3 MHz at tt, 184.7 MHz worst (ss_hot)
+   * - OP1dB
+     - -11 dBm measured, independent of gain
+     - -2.23 dBm at ss_cold, highest state
+   * - Gain range
+     - 0 to 16 dB in 2 bits (47.1 to 31 dB for the receiver)
+     - 15.58 to 16.42 dB in 2 bits
+   * - Power
+     - 70 mA from 3.3 V per channel, with the LO amplifiers and the Ku-band front end
+     - 93.6 mW from 1.8 V at tt, LO block included
+
+The paper gives no power for the IF stage alone, so the comparison of power is loose.
+
+Schematics
+----------
+
+Each leaf cell is an xschem schematic; ``make schematic-png`` exports these pictures from xschem.
+
+.. image:: schematic_balun.png
+
+.. image:: schematic_mixer.png
+
+.. image:: schematic_lo_quadrature.png
+
+.. image:: schematic_vga.png
+
+.. image:: schematic_bias.png
+
+Layout
+------
+
+.. image:: lo_quadrature_layout.png
+
+lo_quadrature is drawn in Magic from ``layout/lo_quadrature.tcl`` (``make layout``), 220.8 um by 126.6 um.
+The filter's ten slots place each phase's two units in common centroid, every resistor beside its own
+capacitors. The other blocks are not drawn. Their wire loads are estimates in the schematics, and the
+bottom plates of the 1.9 pF coupling capacitors, which the kit's MIM model leaves out, are added to them
+as 17 fF each.
