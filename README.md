@@ -24,44 +24,36 @@ IBIAS -------> bias (mirrors) --> balun, mixers, vgas
 
 ## Results
 
-All figures are from one run of `make signoff` on this release: `signoff run` on
-`signoff/downconverter.toml` at the five locked corners (tt, ss_cold, ss_hot, ss_hot_lowrc, ff_cold) and on
-`signoff/lo_quadrature.toml`. The lo_quadrature is simulated from its extracted layout (capacitance only)
-in every bench of both configurations. The balun, mixers, VGAs and bias are schematics with estimated wire
-loads. The noise figure is an estimate from `.noise`, because ngspice has no periodic noise analysis.
+`make signoff` runs `signoff run` on `signoff/downconverter.toml` at the five locked corners (tt, ss_cold,
+ss_hot, ss_hot_lowrc, ff_cold) and on `signoff/lo_quadrature.toml`; both end in SIGNOFF PASS, and
+`signoff/pending` is empty. In the channel configuration the balun, mixers, VGAs and bias are schematics
+with estimated wire loads, lo_quadrature is its drawn layout extracted with capacitance only, and the gain
+sequencer is its mapped netlist on the kit's cell transistors. The block configuration extracts
+lo_quadrature with wire resistance. The datasheet (`doc/datasheet.rst`) holds the results table at every
+corner from that run, each figure with the netlist that made it, and its curves. Headline figures:
 
-| Figure | Limit | Result (worst, where) | Status |
-|---|---|---|---|
-| Conversion gain at the highest state, worse of I and Q | 18 dB or more | 24.55 dB (ss_hot_lowrc); 31.17 dB at tt | met |
-| Gain range, highest to lowest state | 14 to 18 dB | 15.58 (ff_cold) to 16.42 dB (ss_cold) | met |
-| Smallest step between adjacent gain states | 0.1 dB or more | 4.72 dB (ss_cold) | met |
-| Baseband -3 dB bandwidth, each sideband | 170 to 380 MHz | 187.6 (ss_hot) to 343.8 MHz (ss_hot_lowrc) | met |
-| Image rejection | 20 dB or more | 40.82 dB (ss_hot); 45.5 dB at tt | met |
-| Image rejection, 20 mismatch samples at tt | 20 dB or more | 26.73 dB worst, 36.2 dB mean | met |
-| I/Q phase error at the switch gates, 2.40 to 2.50 GHz | 3 degrees or less | 1.105 degrees (ss_hot, 2.50 GHz) | met |
-| I/Q phase error, 20 mismatch samples at tt | 3 degrees or less | 0.97 degrees (2.40 GHz) | met |
-| Phase error of lo_quadrature alone, extracted (`signoff/lo_quadrature.toml`) | 3 degrees or less | 1.095 degrees (ss_hot, 2.50 GHz) | met |
-| Output 1 dB compression at the highest state, ss_cold | -10 dBm or more | -2.21 dBm (I), -2.16 dBm (Q) | met |
-| Test-mode step against RF-mode step | 0.5 dB or less | 0.139 dB (ss_cold); 0.073 dB worst of 20 samples at tt | met |
-| Test-mode gain less RF-mode gain (project row) | 0 to 4 dB | 1.14 (ff_cold) to 2.60 dB (ss_hot) | met |
-| Held switch gates in test mode (project row) | 90% of VDD or more | 100% | met |
-| Power in RF mode at tt | 110 mW or less | 93.4 mW | met |
-| Noise figure, DSB, estimated from `.noise` at tt | 12 dB or less | 8.03 to 8.35 dB (SSB 11.36 dB) | met |
-| Input return loss, 2.40 to 2.50 GHz | 10 dB or more | 14.91 dB (ff_cold) | met |
-| Phase margin of the LO drivers' bias loop | 45 degrees or more | 88.7 degrees (ss_hot_lowrc) | met |
-| Time to full LO swing after supply ramp or TEST release | 1000 ns or less | 16.7 ns (ss_hot) | met |
-| Verilog-A model against transistors; sequencer bench, reset test and OpenROAD flow | see `signoff/pending` | not built | pending |
+| Figure | Limit | Result (worst, where) |
+|---|---|---|
+| Conversion gain at the highest state | 18 dB or more | 24.35 dB (ss_hot_lowrc); 30.97 dB at tt |
+| Gain range | 14 to 18 dB | 15.58 (ff_cold) to 16.42 dB (ss_cold) |
+| Baseband -3 dB bandwidth, each sideband | 170 to 380 MHz | 184.7 (ss_hot) to 359.4 MHz (ff_cold) |
+| Image rejection | 20 dB or more | 38.81 dB (ss_hot); 27.23 dB worst of 20 mismatch samples at tt |
+| I/Q phase error at the switch gates | 3 degrees or less | 1.339 degrees (ss_hot); block alone with wire resistance 1.123 degrees |
+| Output 1 dB compression, ss_cold | -10 dBm or more | -2.33 dBm |
+| Test-mode step against RF-mode step | 0.5 dB or less | 0.123 dB (ss_cold) |
+| Power in RF mode at tt | 110 mW or less | 93.6 mW |
+| Verilog-A model against transistors | 0.5 dB or less | 0.089 dB (ss_hot_lowrc) |
+| Sequencer bench, reset test, OpenROAD flow | 0 failures, 0 unknowns, slack 0 or more | 0, 0, setup 3.797 ns, hold 0.177 ns, 0 violations |
 
-`signoff run` ends in SIGNOFF OPEN on `signoff/downconverter.toml`, where the six model, sequencer and flow
-rows are not built yet and are listed, and in SIGNOFF PASS on `signoff/lo_quadrature.toml`. The drawn block,
-its extracted capacitance and its phase error against the schematic are in `doc/lo_quadrature.rst`.
-The crossings that no locked corner holds are in `doc/crossings.rst`. What is not built or not met is listed,
-with its reason, in `signoff/pending`, which the test command prints.
+The noise figure is an estimate from `.noise`, because ngspice has no periodic noise analysis. The drawn
+block is described in `doc/lo_quadrature.rst`, the crossings that no locked corner holds in
+`doc/crossings.rst`, the long model sweeps in `doc/sweeps.rst`, the design reviews in
+`doc/design_review.rst` and the design failures in `doc/design_failures.rst`.
 
 ## Use
 
 The project needs ngspice, xschem, Magic, KLayout, Icarus Verilog, Yosys, OpenROAD with its stock flow under `FLOW_HOME`,
-GNU make and patch, the sky130A kit under `PDK_ROOT`, Python 3 with numpy,
+OpenVAF, GNU make and patch, the sky130A kit under `PDK_ROOT`, Python 3 with numpy, matplotlib,
 scipy and pytest, and `signoff`, the project's sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
@@ -86,6 +78,10 @@ Other targets, outside CI:
 | `make layout-png` | writes the layout picture `doc/lo_quadrature_layout.png` |
 | `make crossings` | runs the short benches at the crossings of `benches/crossings.toml` (`doc/crossings.rst`) |
 | `make review-stuck-hold`, `make review-weak-hold`, `make review-noise-injection` | design review runs R8, R13 and R12 |
+| `make model` | compiles the Verilog-A model with OpenVAF |
+| `make sweeps` | the model's two-tone and image-rejection sweeps at every corner (`doc/sweeps.rst`) |
+| `make plots`, `make schematic-png`, `make datasheet-table` | the datasheet's curves (matplotlib), its schematic pictures (xschem on xvfb-run) and its results table from the last `make signoff` |
+| `make review-rail-droop` | review run R21, supply collapse in the drawn block with wire resistance |
 | `make review-test-toggle` | the sequencer's cells at transistor level through four strobes and a TEST toggle within a strobe, at tt, ss_cold and ff_cold |
 
 ## Contents
@@ -99,6 +95,7 @@ Other targets, outside CI:
 | `layout/` | the Magic script that draws lo_quadrature, and the script for its picture |
 | `spice/` | the top level `downconverter`, hand-written SPICE |
 | `benches/` | ngspice decks, one a bench, `channel.inc`, the whole-channel fixture, and the configurations for the crossings and the review runs |
+| `model/` | the Verilog-A model of the channel |
 | `measure/` | Python measurements that read what the decks write |
 | `signoff/` | the two configurations (`downconverter`, `lo_quadrature`), the locked limits and the pending list |
 | `tests/` | measurement tests, their synthetic inputs in `tests/cases/`, planted faults in `tests/faults/` |
@@ -112,6 +109,8 @@ Other targets, outside CI:
 | RF_IN | input | 2.45 GHz IF from 50 ohm. It is DC-coupled on chip and sits at 0.37 V (operating point of `input_match` at tt, schematic), so it needs a DC block on the board: grounded through 50 ohm it moves the balun's CG current from 2.3 to 6.1 mA and the return loss from 16.3 to 12.5 dB (review of the first release, R19, schematic) |
 | LO_P, LO_N | input | 2.40 to 2.50 GHz, 0 dBm from 100 ohm differential, DC level 0 V |
 | IBIAS | input | 100 uA pushed into the pin, from a source with 1 Mohm or more in parallel |
-| GAIN1, GAIN0 | input | gain code, 3 is the highest gain |
-| TEST | input | 1 holds LOI_P and LOQ_P high and LOI_N and LOQ_N low |
+| GAIN1, GAIN0 | input | gain code in RF mode, 3 is the highest gain |
+| TEST | input | 1 holds LOI_P and LOQ_P high and LOI_N and LOQ_N low, and hands the gain code to the sequencer |
+| STROBE | input | in test mode each rising edge steps the gain code by one, 3 wraps to 0 |
+| RESET_N | input | 0 clears the sequencer's count to 0 |
 | I_P, I_N, Q_P, Q_N | output | baseband, DC-coupled, for 100 ohm differential and 1 pF per side |
