@@ -59,7 +59,7 @@ scipy and pytest, and `signoff`, the project's sign-off command. Only a run whos
 
 Run the channel at typical and print its figures:
 
-    python3 -m pip install numpy scipy pytest && make channel
+    python3 -m pip install numpy scipy pytest matplotlib && make channel
 
 Pass the tests (the layout, the measurement tests, then `signoff run` on every configuration in `signoff/`):
 
