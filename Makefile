@@ -1,6 +1,6 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS := balun mixer lo_quadrature vga bias
+CELLS := balun mixer lo_quadrature vga bias offset_dac pin_schmitt
 NETLISTS := $(CELLS:%=build/sch/%.spice)
 CONFIG := signoff/downconverter.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -12,9 +12,9 @@ SEQUENCER := build/seq/gain_sequencer
 CELL_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .PHONY: all netlists model layout layout-png channel test pytest signoff crossings sweeps review-stuck-hold review-weak-hold \
-	review-noise-injection review-test-toggle review-rail-droop sequencer sequencer-bench sequencer-flow plots schematic-png datasheet-table clean
+	review-noise-injection review-rail-droop review-self-mixing review-calibration-mismatch sequencer sequencer-bench sequencer-flow plots schematic-png datasheet-table clean
 
-all: netlists model
+all: netlists model layout sequencer
 
 netlists: $(NETLISTS) $(SEQUENCER).spice
 
@@ -32,23 +32,30 @@ build/model/downconverter_model.osdi: model/downconverter_model.va
 	openvaf $< -o $@
 
 # SEQUENCER
-# Yosys maps the RTL to the kit's cells at tt, and the converter writes those cells as transistors.
+# The stock flow routes the RTL in build/seq/flow, and its routed netlist is the one that the benches simulate.
+# Yosys writes it as SPICE on the kit's cells, and the check compares every instance with the kit's pin order.
+SEQUENCER_RESULTS := build/seq/flow/orfs/results/sky130hd/gain_sequencer/base
+CELL_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog/sky130_fd_sc_hd__blackbox.v
+
 sequencer: $(SEQUENCER).spice
 
-$(SEQUENCER).v: rtl/gain_sequencer.sv logic/synth.tcl
+$(SEQUENCER).v: rtl/gain_sequencer.sv flow/gain_sequencer.sh $(wildcard flow/gain_sequencer/*)
 	@mkdir -p build/seq
 	rm -f $@
-	yosys -q -l build/seq/synth.log -c logic/synth.tcl
-	@test -s $@ || { echo "yosys wrote no $@"; exit 1; }
+	flow/gain_sequencer.sh build/seq/flow >build/seq/flow.log 2>&1 || { tail -n 30 build/seq/flow.log; exit 1; }
+	cp $(SEQUENCER_RESULTS)/6_final.v $@
 
-$(SEQUENCER).spice: $(SEQUENCER).v logic/spice_netlist.py
-	python3 -m logic.spice_netlist $< $(CELL_SPICE) $@
+$(SEQUENCER).spice: $(SEQUENCER).v logic/routed_spice.tcl logic/spice_check.py
+	rm -f $@ $@.tmp
+	yosys -q -l build/seq/spice.log -p 'tcl logic/routed_spice.tcl $< $(CELL_SPICE) $(CELL_VERILOG) $@.tmp'
+	python3 -m logic.spice_check $< $(CELL_SPICE) $(CELL_VERILOG) $@.tmp
+	mv $@.tmp $@
 
-# The self-checking bench and the reset test, on the RTL and on the mapped netlist
+# The self-checking bench and the reset test, on the RTL and on the routed netlist
 sequencer-bench: $(SEQUENCER).v
 	@sh logic/bench.sh $(SEQUENCER).v
 
-# The stock OpenROAD flow to GDS, then slack at the slow and fast corners; it works in build/flow
+# The flow again for the sign-off, in its own folder (build/flow outside it), and the slack at the slow and fast corners
 sequencer-flow:
 	flow/gain_sequencer.sh
 
@@ -84,6 +91,10 @@ crossings: netlists layout
 	signoff sim benches/crossings.toml conversion bandwidth gain_steps quadrature startup test_mode \
 	    --corner $(CROSSINGS) --samples 0 --out build/crossings/nominal || status=1; \
 	signoff sim benches/crossings.toml quadrature --corner ss_cold_lowrc --out build/crossings/mismatch || status=1; \
+	signoff sim benches/crossings.toml schmitt sequencer_pins offset_calibration \
+	    --corner $(CROSSINGS) --samples 0 -j 4 --out build/crossings/logic || status=1; \
+	signoff sim benches/crossings.toml test_mode --corner ff_cold_highrc --samples 4 -j 4 \
+	    --out build/crossings/test_mode_mismatch || status=1; \
 	exit $$status
 
 # Long records on the model at every locked corner, outside CI. doc/sweeps.rst is generated from the run,
@@ -132,10 +143,14 @@ review-stuck-hold:
 	cd build/review/stuck_hold && patch -p1 < tests/faults/stuck_hold.patch && $(MAKE) netlists && \
 	    signoff sim $(CONFIG) startup --corner tt --schematic
 
-# The sequencer's cells at transistor level: four strobes, then TEST toggled in the middle of a strobe.
-# It prints each code read and toggle_code_defined, at typical and at both cold extremes.
-review-test-toggle: netlists
-	signoff sim benches/review.toml sequencer_cells --corner tt,ss_cold,ff_cold -j 2 --out build/review/test_toggle
+# The calibration with a -40 dBm tone at the LO frequency on RF_IN, standing in for the board's reflection
+# of the LO, at typical. It prints the offsets before and after.
+review-self-mixing: netlists layout
+	signoff sim $(CONFIG) offset_calibration --corner tt --samples 0 --at leak=1 --out build/review/self_mixing
+
+# The calibration's 20 mismatch samples, RF mode at tt, about half an hour a sample on one core
+review-calibration-mismatch: netlists layout
+	signoff sim benches/review.toml offset_calibration --corner tt --samples 20 -j 8 --out build/review/calibration_mismatch
 
 # Design review R12: a 20 MHz tone into the balun's bias filter, read at the I output with the LO held
 # static and with it switching. It prints how much the switching mixer rejects the tone (rejection_db).

@@ -2,8 +2,8 @@ downconverter: baseband -3 dB bandwidth at the highest gain state, each sideband
 * Seventeen tones above the LO (20 to 500 MHz away) and seventeen below (10 to 490 MHz away), all on a
 * 10 MHz grid, so one 100 ns window holds whole periods of every tone and the two sidebands never share
 * a baseband frequency. -58 dBm each with spread phases keeps the sum far from compression.
-* TEST is released at t = 0 and the baseband settles within 40 ns. RF_IN is kept for the gain curves of
-* the datasheet.
+* TEST is released at t = 0 and the baseband settles within 40 ns. Each tone's output is taken over its
+* own amplitude at RF_IN, so the input match does not tilt the response.
 
 .include $ROOT/spice/downconverter.spice
 .include $ROOT/benches/channel.inc
@@ -27,11 +27,9 @@ Rg0 g0_src gain0 500
 Vtest test_src 0 pwl(0 {vdd} 100p 0)
 Rtest test_src test 500
 
-* SEQUENCER IDLE, COUNT HELD AT 0
+* COMPARATOR CLOCK LOW
 Vstrobe strobe_src 0 0
 Rstrobe strobe_src strobe 500
-Vreset reset_src 0 0
-Rreset reset_src reset_n 500
 
 .control
 set num_threads=1

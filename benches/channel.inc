@@ -1,25 +1,26 @@
-* Whole-channel fixture: supply, bias source, LO source, output loads and the channel itself.
-* The including deck defines flo and drives rf_in (through 50 ohm), test, gain1, gain0, strobe and reset_n.
-* lo_emf can be set to 0 with alterparam to stop the LO.
+* The analog channel in its fixture, for the RF benches. The logic holds its outputs still while they run,
+* so sources through 500 ohm stand in for it: GAIN1 and GAIN0 drive the gain code, STROBE clocks the
+* comparators, and both trim codes sit at mid-scale. The logic at transistor level is in top.inc.
 
-* SUPPLY AND BIAS
-Vdd vdd 0 {vdd}
-Ibias 0 ibias 100u
-Rbias ibias 0 1meg
+.include $ROOT/benches/fixture.inc
 
-* LO, 0 dBm AVAILABLE INTO 100 OHM DIFFERENTIAL
-.param lo_emf=0.4472
-Vlop lop_src 0 sin(0 {lo_emf} {flo} 0 0 0)
-Rlop lop_src lo_p 50
-Vlon lon_src 0 sin(0 {lo_emf} {flo} 0 0 180)
-Rlon lon_src lo_n 50
+* TRIM CODES AT MID-SCALE
+Vtrim_high trim_high 0 {vdd}
+Vtrim_low trim_low 0 0
+Rti6 trim_high ti6 500
+Rti5 trim_low ti5 500
+Rti4 trim_low ti4 500
+Rti3 trim_low ti3 500
+Rti2 trim_low ti2 500
+Rti1 trim_low ti1 500
+Rti0 trim_low ti0 500
+Rtq6 trim_high tq6 500
+Rtq5 trim_low tq5 500
+Rtq4 trim_low tq4 500
+Rtq3 trim_low tq3 500
+Rtq2 trim_low tq2 500
+Rtq1 trim_low tq1 500
+Rtq0 trim_low tq0 500
 
-* OUTPUT LOADS
-Rload_i i_p i_n 100
-Cload_ip i_p 0 1p
-Cload_in i_n 0 1p
-Rload_q q_p q_n 100
-Cload_qp q_p 0 1p
-Cload_qn q_n 0 1p
-
-xdut rf_in lo_p lo_n ibias gain1 gain0 test strobe reset_n i_p i_n q_p q_n vdd 0 downconverter
+xdut rf_in lo_p lo_n ibias test gain1 gain0 ti6 ti5 ti4 ti3 ti2 ti1 ti0 tq6 tq5 tq4 tq3 tq2 tq1 tq0
++ strobe comp_i comp_q i_p i_n q_p q_n vdd 0 channel

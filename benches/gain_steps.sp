@@ -1,56 +1,85 @@
-downconverter: baseband gain range and steps, mixer with a static LO into the VGA and its loads
-* The RF inputs are driven differentially from 150 ohm per side, as from the balun, and the LO gates are
-* held as in test mode. AC at 20 MHz in each of the four gain states. A sweep in state 3 records the
-* mixer output pole, whose RC product is budgeted at 0.63 ns (not judged here).
+downconverter: baseband gain range and steps, whole analog channel with the LO drivers holding
+* The analog half of the top level with its own bias block, balun and LO drivers. TEST holds the switch
+* gates static, as in test mode, so an AC run passes the balun signal straight through each mixer to its
+* VGA. The gain code is driven at the VGA pins instead of through the sequencer, and the trim codes sit
+* at mid-scale, as RESET_N leaves them. AC from RF_IN at 20 MHz in each of the four gain states, over
+* the amplitude at RF_IN, for I and for Q. A sweep in state 3 records the mixer output pole, whose RC
+* product is budgeted at 0.63 ns (not judged here).
+
+.include $ROOT/spice/downconverter.spice
 
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
-Ibm 0 ib_mix 400u
-Ibv 0 ib_vga 100u
+Ibias 0 ibias 100u
+Rbias ibias 0 1meg
 
-* RF DRIVE, 150 OHM PER SIDE AT THE BALUN'S OUTPUT LEVEL
-Vbal bal_cm 0 {vdd-0.38}
-Vrfp rfp_src bal_cm dc 0 ac 0.5
-Vrfn rfn_src bal_cm dc 0 ac 0.5 180
-Rrfp rfp_src rf_p 150
-Rrfn rfn_src rf_n 150
+* RF DRIVE FROM 50 OHM, DC BLOCKED
+Vrf rf_src 0 dc 0 ac 1
+Rrf rf_src rf_x 50
+Crf rf_x rf_in 10n
 
-* STATIC LO, AS THE TEST HOLDS DRIVE IT
-Vlop lop_src 0 {vdd}
-Rlop lop_src lo_p 200
-Vlon lon_src 0 0
-Rlon lon_src lo_n 200
+* LO SOURCES AT REST
+Rlop lo_p 0 50
+Rlon lo_n 0 50
+
+* TEST HELD, COMPARATOR CLOCK LOW
+Vtest test_src 0 {vdd}
+Rtest test_src test 500
+Vclk clk_src 0 0
+Rclk clk_src clk 500
 
 * GAIN CODE
 Vg1 g1_src 0 0
-Rg1 g1_src gain1 500
+Rg1 g1_src code1 500
 Vg0 g0_src 0 0
-Rg0 g0_src gain0 500
+Rg0 g0_src code0 500
 
-xmix rf_p rf_n lo_p lo_n mix_p mix_n ib_mix vdd 0 mixer
-xvga mix_p mix_n out_p out_n gain1 gain0 ib_vga vdd 0 vga
+* TRIM CODES AT MID-SCALE
+Vhigh high_src 0 {vdd}
+Vlow low_src 0 0
+Rti6 high_src ti6 500
+Rti5 low_src ti5 500
+Rti4 low_src ti4 500
+Rti3 low_src ti3 500
+Rti2 low_src ti2 500
+Rti1 low_src ti1 500
+Rti0 low_src ti0 500
+Rtq6 high_src tq6 500
+Rtq5 low_src tq5 500
+Rtq4 low_src tq4 500
+Rtq3 low_src tq3 500
+Rtq2 low_src tq2 500
+Rtq1 low_src tq1 500
+Rtq0 low_src tq0 500
 
-* LOADS
-Rload out_p out_n 100
-Cload_p out_p 0 1p
-Cload_n out_n 0 1p
+xdut rf_in lo_p lo_n ibias test code1 code0 ti6 ti5 ti4 ti3 ti2 ti1 ti0 tq6 tq5 tq4 tq3 tq2 tq1 tq0
++ clk comp_i comp_q i_p i_n q_p q_n vdd 0 channel
+
+* OUTPUT LOADS
+Rload_i i_p i_n 100
+Cload_ip i_p 0 1p
+Cload_in i_n 0 1p
+Rload_q q_p q_n 100
+Cload_qp q_p 0 1p
+Cload_qn q_n 0 1p
 
 .csparam supply={vdd}
 
 .control
 set num_threads=1
-echo "state gain_db" > gain_steps.txt
+echo "state gain_i_db gain_q_db" > gain_steps.txt
 foreach code 0 1 2 3
   let g1 = supply * ($code gt 1)
   let g0 = supply * ($code - 2 * ($code gt 1))
   alter vg1 dc = $&g1
   alter vg0 dc = $&g0
   ac lin 1 20e6 20e6
-  let g = db(v(out_p) - v(out_n))
-  echo "$code $&g" >> gain_steps.txt
+  let gi = db((v(i_p) - v(i_n)) / v(rf_in))
+  let gq = db((v(q_p) - v(q_n)) / v(rf_in))
+  echo "$code $&gi $&gq" >> gain_steps.txt
 end
 ac dec 50 10e6 2e9
-let mixer_db = db(v(mix_p) - v(mix_n))
+let mixer_db = db(v(xdut.mix_i_p) - v(xdut.mix_i_n))
 set wr_singlescale
 set wr_vecnames
 wrdata mixer_pole.txt mixer_db

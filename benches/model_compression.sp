@@ -26,11 +26,9 @@ Rg0 g0_src gain0 500
 Vtest test_src 0 pwl(0 {vdd} 100p 0)
 Rtest test_src test 500
 
-* SEQUENCER IDLE, COUNT HELD AT 0
+* COMPARATOR CLOCK LOW
 Vstrobe strobe_src 0 0
 Rstrobe strobe_src strobe 500
-Vreset reset_src 0 0
-Rreset reset_src reset_n 500
 
 .control
 set num_threads=1

@@ -10,7 +10,7 @@ downconverter model fit: one VGA with its bias, gain per state, output resistanc
 Vdd vdd 0 {vdd}
 Ibias 0 ibias 100u
 Rbias ibias 0 1meg
-xbias ibias 0 0 0 ib_vga 0 vdd 0 bias
+xbias ibias 0 0 0 ib_vga 0 0 0 vdd 0 bias
 
 * INPUT, DIFFERENTIAL ABOUT THE MIXER COMMON MODE
 Vcm cm 0 {vcm_in}

@@ -43,16 +43,22 @@ Ports
      - 1 holds LOI_P and LOQ_P high and LOI_N and LOQ_N low, and hands the gain code to the sequencer
    * - STROBE
      - input
-     - each rising edge steps the sequencer's count by one, 3 wraps to 0
+     - with CAL at 0 and TEST at 1, each rising edge steps the sequencer's count by one, 3 wraps to 0;
+       with CAL at 1, each strobe runs one step of the offset calibration
    * - RESET_N
      - input
-     - 0 clears the sequencer's count to 0, asynchronously
+     - 0 clears the sequencer's count to 0 and sets both trim codes to mid-scale (64), asynchronously
+   * - CAL
+     - input
+     - 1 runs the DC-offset calibration on the strobes, 0 holds the trim codes
    * - I_P, I_N, Q_P, Q_N
      - output
      - baseband, DC-coupled, for 100 ohm differential and 1 pF per side
 
-GAIN1, GAIN0, TEST, STROBE and RESET_N are 1.8 V CMOS inputs. The benches drive them through 500 ohm with
-200 ps edges, as a tester would.
+GAIN1, GAIN0, TEST, STROBE, RESET_N and CAL are 1.8 V CMOS inputs. STROBE, RESET_N, TEST and CAL enter
+through Schmitt triggers, so a tester edge as slow as 1 us (10 to 90%) through 500 ohm steps the logic
+once. TEST and CAL only select and enable, and have them so that a slow edge draws no crossover current in
+the logic and the timing takes one input transition for every pin.
 
 Application conditions
 ----------------------
@@ -82,11 +88,14 @@ Results
 -------
 
 The table comes from ``make signoff`` on the commit that it names, which runs ``signoff run`` on
-``signoff/downconverter.toml`` and ``signoff/lo_quadrature.toml``. Both ended in SIGNOFF PASS. In the
-channel configuration the balun, mixers, VGAs and bias are schematics with junction areas and estimated
-wire loads, lo_quadrature is its drawn layout extracted with capacitance only, and the gain sequencer is
-its Yosys netlist on the kit's cell transistors. The last column of each row says which netlist made the
-figure. Mismatch rows use 20 samples at tt with a fixed seed. The noise figure is an estimate from
+``signoff/downconverter.toml`` and ``signoff/lo_quadrature.toml``. In the channel configuration the
+balun, mixers, VGAs, bias, trims, comparators and Schmitt triggers are schematics with junction areas and
+estimated wire loads, lo_quadrature is its drawn layout extracted with capacitance only, and the logic is
+the flow's routed netlist on the kit's cell transistors, whose layouts are extracted with capacitance
+only. The RF benches run the analog channel with its gain and trim codes held by sources through 500 ohm,
+because the logic holds them still while those figures are measured; ``test_mode``, ``sequencer_pins``
+and ``offset_calibration`` run the logic at transistor level. The last column of each row says which
+netlist made the figure. Mismatch rows use 20 samples at tt with a fixed seed. The noise figure is an estimate from
 ``.noise`` at the mixers' operating points, because ngspice has no periodic noise analysis; the switching
 mixer is represented by the LO fundamental alone at the low end and by the odd harmonics of a square-wave
 LO at the high end (7.97 to 8.28 dB, SSB 11.29 dB).
@@ -137,7 +146,7 @@ chains then hold each mixer's switches static, so the mixers pass the tone to th
 amplifiers, and the tester reads each gain state at 1 MHz without an LO. The sequence the ``test_mode``
 bench runs, at every corner, is:
 
-1. TEST is held at 1 and the 1 MHz tone at -40 dBm is on, with GAIN1 and GAIN0 low.
+1. TEST is held at 1 and the 1 MHz tone at -52 dBm is on, with GAIN1 and GAIN0 low.
 2. RESET_N is released at 0.5 us, and the code reads 0.
 3. Four STROBE edges, at 4.1, 5.6, 7.1 and 8.6 us, step the code to 1, 2, 3 and back to 0.
 4. Each code is read over one 1 MHz period that ends 0.1 us before the next edge.
@@ -145,14 +154,77 @@ bench runs, at every corner, is:
 Each test-mode step is held to its RF-mode step within 0.5 dB (0.123 dB worst, ss_cold). The gain after
 the fourth strobe matches the gain after reset within 0.1 dB, which shows the wrap (0.018 dB worst). A
 test-mode gain within 0 to 4 dB of the RF-mode gain and switch gates held within 90% of their rails are
-project rows that catch a weak hold, which the steps alone would not. ``make review-test-toggle`` runs the
-sequencer's cells at transistor level through a TEST toggle inside a strobe, and the code stays defined at
-tt, ss_cold and ff_cold.
+project rows that catch a weak hold, which the steps alone would not. The tester's tone is -52 dBm because
+at -40 dBm state 3 compresses at ff, 1.98 V, -40 C, high passives (design review R32); the ``test_mode``
+bench at that crossing reads the state-3 gain within 0.041 dB of its gain at -60 dBm at -50 dBm and within
+0.010 dB at -55 dBm (``signoff sim`` of ``test_mode`` at ff_cold_highrc, swept over the tone level, on the
+schematic, before the offset trim was added).
+
+The logic pins take a tester's slow edges. The ``sequencer_pins`` bench drives STROBE, RESET_N and TEST
+through 500 ohm with 1.25 us linear edges (1 us from 10 to 90%) into the Schmitt triggers and the routed
+sequencer at transistor level, and four strobes read codes 1, 2, 3 and 0 at every corner. During a fifth
+strobe TEST falls and rises again, and the code reads the pins and then the count, each bit within 10% of a
+rail (tt). The slowest STROBE edge that the benches cover is 1 us from 10 to 90%.
 
 The sequencer is synthesisable SystemVerilog. Its self-checking bench and its reset test run in Icarus on
 the RTL and on the mapped netlist, and the stock OpenROAD flow for sky130_fd_sc_hd routes it with no
 violation, with 3.797 ns of setup slack and 0.177 ns of hold slack at the slow and fast corners with a 5%
 derate.
+
+DC-offset calibration
+---------------------
+
+The outputs are DC-coupled into the converters, so the channel's own offset (mixer loads, VGA pairs and LO
+self-mixing) reaches their thresholds. Each channel has a 7-bit current trim at its VGA input: every bit
+steers a binary-weighted sink from the 10 uA reference to one side of the mixer load, and a higher code
+moves OUT_P - OUT_N down. The code's middle lies between 63 and 64, so the trim reaches either sign by
+half a step less than 64 steps. A comparator reads the sign of each channel's output offset through an RC
+low-pass (12 to 16 MHz) that keeps its input off the outputs and removes the LO ripple, a cascoded
+preamplifier with a gain near 11, and a StrongARM latch clocked by STROBE.
+
+The search runs in the sequencer's module. On each rising STROBE with CAL at 1 the comparators latch, and
+on the falling edge the logic keeps or clears the bit under test and sets the next one, most significant
+first. After seven strobes both codes stand, and they hold while CAL is 0. The strobes do not step the gain
+count while CAL is 1.
+
+A calibration goes as follows:
+
+1. Set the gain state and the mode. In RF mode the LO must run at 0 dBm and RF_IN must see its board
+   source with no signal; without the LO the mixers sit at arbitrary levels and the codes found mean
+   nothing. In test mode (TEST at 1, no LO) the calibration runs against the test-mode offset.
+2. Pulse RESET_N low. Both codes go to mid-scale (64), and the gain count goes to 0.
+3. Raise CAL and wait at least 60 ns, so that the outputs and the comparators' low-pass settle.
+4. Give seven strobes, each high for 20 ns or more and low for 70 ns or more (period 90 ns or more). The
+   low time is what a 32 mV trim step needs to settle at the comparator to 0.5 mV at ss_hot.
+5. Drop CAL at least 10 ns after the seventh falling edge. The codes hold until the next RESET_N.
+
+A calibration holds for the gain state and temperature at which it ran: the offsets at the other states
+after a state-3 calibration are in the results table, and they are not nulled. Recalibrate after a gain
+change and after a large temperature change.
+
+.. list-table:: Trim and comparator, schematic, ``signoff sim`` of ``offset_trim`` and ``offset_dac`` at the
+   five corners and 20 mismatch samples at tt, this release
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - trim step, 63 to 64, state 3
+     - 0.42 (ff_cold) to 0.94 mV (ss_cold)
+   * - trim reach from the middle, state 3, smaller end
+     - 34.3 (ss_hot_lowrc) to 57.5 mV (ss_cold)
+   * - gain change at full-scale trim, state 3
+     - 0.053 dB at tt
+   * - comparator offset
+     - 0.39 mV sigma (20 samples, tt)
+   * - comparator noise, referred to its input
+     - 88 to 135 uV rms
+   * - low-pass pole, load added to each output at 250 MHz
+     - 12.2 to 16.4 MHz, 9.2 fF or less
+   * - static current of one channel's trim, comparator and reference
+     - 77 to 81 uA
+
+The trim's reach falls short of 40 mV at ss_hot_lowrc, where the VGA's gain and the mixer load are
+lowest; the row is on the pending list.
 
 Behavioural model
 -----------------

@@ -127,3 +127,15 @@ wire resistance from this release on. Its run gives 0.153 to 1.123 degrees (tt, 
 2.50 GHz) and the block grows from 21,937 to 27,966 um\ :sup:`2`. The channel configuration still
 simulates the capacitance-only extraction, which keeps its benches within the CI time; see the drawn
 LO block note.
+
+Calibration comparator offset with the planned matching
+-------------------------------------------------------
+The first comparator was a StrongARM latch with a 20 um x 1 um input pair behind the RC low-pass, sized
+from a pair mismatch of 3.4 mV um. It gave 1.55 mV of offset sigma over 20 samples at tt against 0.5 mV.
+A pair of two diode-connected nfet_01v8 at 5 uA reads 1.41 mV sigma at 20 um x 1 um and 0.23 mV at
+160 um x 2 um in this kit, about 4 to 6 mV um, and the latch's own devices added about as much again.
+A preamplifier now sits between the low-pass and the latch: a cascoded 90 um x 2 um pair with 50 kohm poly
+loads and a gain near 11, which divides the latch's share. Its gate, about 1 pF, is the low-pass
+capacitor, so the pole fell to 12 to 16 MHz to keep the added load under 10 fF, and the calibration strobe
+must stay low for 70 ns so that a 32 mV step settles to 0.5 mV. The offset is 0.39 mV sigma (``offset_dac``
+with 20 samples at tt).

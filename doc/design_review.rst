@@ -269,3 +269,99 @@ the third release's ``make signoff`` that moved the balun pole to 4.58 GHz (ss_h
 (ff_cold) and its tilt to 0.35 to 0.51 dB, past the 0.3 dB of R3. The bandwidth of each sideband, which
 the tilt threatens, is judged directly and holds at 184.7 MHz worst (ss_hot) against 170 MHz, and the
 gain at tt fell from 31.18 to 30.97 dB (``make signoff`` before and after the change).
+
+Review of the second and third releases and of the fourth release's plan
+-------------------------------------------------------------------------
+
+The second and third releases were read as netlists, layout and waveforms and run at cases that no
+configuration holds (R24 to R37), and the plan's new parts for the fourth release were read by one
+reviewer who had no part in them (R38 to R42). The fourth release takes the findings below; the others
+stay open for the next releases. Figures named ``signoff sim`` come from single-bench
+runs of this release's schematics during the work; the rows named come from this release's
+``make signoff``, whose results table is in the datasheet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R24
+     - A tester strobe with 500 ns edges through 500 ohm stepped the count on a falling edge: the mapped
+       sequencer at transistor level read codes 1, 2, 1, 2 in place of 1, 2, 3, 0.
+     - high
+     - ``pin_schmitt`` (hysteresis 30.9% of VDD or more over the corners and crossings) on STROBE, RESET_N,
+       TEST and CAL; the flow's constraints give every input the tester's transition.
+     - rows ``schmitt_hysteresis``, ``schmitt_edge`` and ``sequencer_slow_strobe`` (1 us edges, four
+       strobes read 1, 2, 3, 0) at every corner, ``sequencer_test_toggle`` at tt; the slowest edge is in
+       the datasheet.
+   * - R26
+     - The gain-range row was judged with ideal current sources for the bias block and a 150 ohm source
+       for the balun.
+     - high
+     - ``gain_steps`` now runs the analog channel with its bias block, balun and LO drivers as
+       transistors, AC from RF_IN at 20 MHz, the codes through 500 ohm.
+     - rows ``gain_range`` and ``gain_monotonic`` at every corner (16.07 dB and 5.10 dB at tt in
+       ``signoff sim``).
+   * - R30
+     - The simulated sequencer was the Yosys mapping, not the routed netlist that the flow times.
+     - medium
+     - The flow's final netlist is written as SPICE on the kit's cells with ``write_spice``, checked
+       instance by instance against the kit's pin order, and simulated by every bench that has the logic;
+       the Icarus benches run on the RTL and on that netlist.
+     - ``sequencer``, ``sequencer_pins``, ``test_mode`` and ``offset_calibration``.
+   * - R32
+     - State 3 read near compression in test mode at ff, 1.98 V, -40 C, high passives.
+     - medium
+     - Tester tone set to -52 dBm. At that crossing the state-3 gain at -50 dBm is within 0.041 dB of
+       its gain at -60 dBm, and within 0.010 dB at -55 dBm (``signoff sim`` of ``test_mode`` at
+       ff_cold_highrc, swept over the tone level).
+     - ``test_mode`` at that crossing with samples in ``make crossings``.
+   * - R36
+     - The bandwidth was referred to the source EMF.
+     - low
+     - Each tone's output is referred to its amplitude fitted at RF_IN.
+     - ``bandwidth`` at every corner, and its measurement test.
+   * - R38
+     - A comparator matched to 0.5 mV cannot settle behind a load-hiding resistor within a short strobe.
+     - high
+     - RC low-pass ahead of a preamplifier and a StrongARM latch, compare on the rising edge, register
+       on the falling edge. The kit's pair mismatch is worse than the plan assumed (see the design
+       failures), so the preamplifier's gate is about 1 pF, the pole 12 to 16 MHz and the strobe's low
+       time at least 70 ns (period 90 ns).
+     - rows ``comparator_load``, ``comparator_pole``, ``comparator_settling``, ``comparator_decision``
+       at every corner; ``offset_residual`` at every corner.
+   * - R39
+     - The residual budget did not close.
+     - high
+     - The code's middle sits half a step off mid-scale, the step is at most 1.0 mV (0.94 mV at ss_cold),
+       the comparator's offset is 0.39 mV sigma over 20 samples, and its noise referred to its input
+       (88 to 135 uV rms) is printed.
+     - rows ``trim_step``, ``comparator_offset``; the 20-sample residual row runs outside CI
+       (``make review-calibration-mismatch``) and is on the pending list.
+   * - R40
+     - A 6-bit trim could not give the range and step together at every corner.
+     - medium
+     - 7-bit signed trim at the VGA input. Its step still spreads 1.68 times over the corners with the
+       mixer load and the VGA gain, and its reach at ss_hot_lowrc is 34.3 mV against 40 mV.
+     - row ``trim_range``, on the pending list.
+   * - R41
+     - Nothing on the production tester exercised the calibration.
+     - medium
+     - With TEST at 1, CAL runs the calibration against the test-mode offset; the bench reads the output
+       DC before and after.
+     - row ``offset_residual_test_mode`` at tt, and the planted fault with the comparator's low-pass
+       wired to the opposite outputs, which that row catches.
+   * - R42
+     - The calibration bench would add about 25 whole-channel runs with the LO running.
+     - medium
+     - The plan's 30 CPU-minutes was about ten times short: the routed logic's cell transistors take
+       about 88% of every time point (6.9 s without them against 60 s with them for the first 30 ns), and
+       one calibration takes 14 minutes on one core at typical. The RF benches now run the analog channel
+       with its codes held by sources, since the logic holds them still; the logic at transistor level
+       stays in ``test_mode``, ``sequencer_pins`` and ``offset_calibration``. The 20 mismatch samples run
+       outside CI.
+     - CI wall time, recorded in the README.

@@ -2,7 +2,7 @@
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
-work=${SIGNOFF_DIR:-$root/build/flow}
+work=${1:-${SIGNOFF_DIR:-$root/build/flow}}
 libs=${PDK_ROOT:?PDK_ROOT is not set}/sky130A/libs.ref/sky130_fd_sc_hd/lib
 : "${FLOW_HOME:?FLOW_HOME is not set}"
 start=$(date +%s)
@@ -14,6 +14,9 @@ for tool in make openroad yosys klayout python3; do
 done
 
 # FRESH WORK AREA
+# The stock flow runs from its own folder, so the work area must be an absolute path.
+mkdir -p "$work"
+work=$(cd "$work" && pwd)
 orfs=$work/orfs
 rm -rf "$orfs"
 mkdir -p "$orfs"

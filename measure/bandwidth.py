@@ -80,16 +80,26 @@ def sideband_responses(t, vi, vq, plan, start):
     return wanted
 
 
+def pin_gains(t, vrf, vi, vq, flo, plan, start):
+    """Each sideband's output over the amplitude of its tone at RF_IN, so the input match drops out."""
+    pins = pin_amplitudes(t, vrf, flo, plan, start)
+    responses = sideband_responses(t, vi, vq, plan, start)
+    count = len(plan["upper"])
+    return {
+        "upper": np.asarray(responses["upper"]) / pins[:count],
+        "lower": np.asarray(responses["lower"]) / pins[count:],
+    }
+
+
 def main():
     folder = run_dir()
     table = read_table(folder / "bandwidth.txt")
     values = read_params(folder / "bandwidth.par")
     plan = read_tone_plan(folder / "bandwidth.tones")
-    responses = sideband_responses(
-        column(table, "time"), column(table, "vi"), column(table, "vq"), plan, param(values, "settle")
-    )
+    gains = pin_gains(column(table, "time"), column(table, "vrf"), column(table, "vi"), column(table, "vq"),
+                      param(values, "flo"), plan, param(values, "settle"))
     for side in ("upper", "lower"):
-        report("bw_mhz", corner_frequency(plan[side], responses[side]) / 1e6)
+        report("bw_mhz", corner_frequency(plan[side], gains[side]) / 1e6)
 
 
 if __name__ == "__main__":

@@ -10,8 +10,15 @@ from measure.waves import MeasureError
 CORNERS = ("tt", "ss_cold", "ss_hot", "ss_hot_lowrc", "ff_cold")
 SOURCES = {
     "model": "model",
-    "sequencer": "RTL and mapped cells, Icarus",
+    "sequencer": "RTL and routed cells, Icarus",
     "sequencer_flow": "routed cells, OpenROAD",
+    "sequencer_pins": "schematic pin cells, routed cells extracted (C only)",
+    "schmitt": "schematic pin cell",
+    "offset_dac": "schematic offset_dac alone",
+    "offset_trim": "schematic analog channel, codes from sources",
+    "gain_steps": "schematic analog channel, codes from sources",
+    "offset_calibration": "schematic blocks, lo_quadrature extracted (C only), routed cells extracted (C only)",
+    "test_mode": "schematic blocks, lo_quadrature extracted (C only), routed cells extracted (C only)",
     "quadrature": "lo_quadrature extracted (C only), schematic mixers",
 }
 DEFAULT_SOURCE = "schematic blocks, lo_quadrature extracted (C only)"

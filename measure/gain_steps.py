@@ -17,11 +17,11 @@ def range_and_min_step(gains_db):
     return float(gains[-1] - gains[0]), float(steps.min())
 
 
-def gains_by_state(table):
+def gains_by_state(table, name="gain_db"):
     states = column(table, "state")
     if sorted(states) != [0, 1, 2, 3]:
         raise MeasureError(f"states {list(states)} are not 0 to 3")
-    return column(table, "gain_db")[np.argsort(states)]
+    return column(table, name)[np.argsort(states)]
 
 
 def rc_product_ns(freqs, gains_db):
@@ -33,9 +33,10 @@ def rc_product_ns(freqs, gains_db):
 def main():
     folder = run_dir()
     table = read_table(folder / "gain_steps.txt")
-    full_range, min_step = range_and_min_step(gains_by_state(table))
-    report("range_db", full_range)
-    report("min_step_db", min_step)
+    for channel in ("gain_i_db", "gain_q_db"):
+        full_range, min_step = range_and_min_step(gains_by_state(table, channel))
+        report("range_db", full_range)
+        report("min_step_db", min_step)
     sweep = read_table(folder / "mixer_pole.txt")
     report("mixer_rc_ns", rc_product_ns(column(sweep, "frequency"), column(sweep, "mixer_db")))
 

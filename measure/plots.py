@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure.bandwidth import pin_amplitudes, read_tone_plan, sideband_responses
+from measure.bandwidth import pin_gains, read_tone_plan
 from measure.compression import available_emf, one_db_point, output_dbm
 from measure.test_mode import rf_mode
 from measure.waves import MeasureError, column, db, param, read_params, read_table, tone
@@ -31,14 +31,9 @@ def sideband_gains(folder):
     plan = read_tone_plan(folder / "bandwidth.tones")
     t = column(table, "time")
     settle = param(values, "settle")
-    pins = pin_amplitudes(t, column(table, "vrf"), param(values, "flo"), plan, settle)
-    responses = sideband_responses(t, column(table, "vi"), column(table, "vq"), plan, settle)
-    count = len(plan["upper"])
-    curves = {}
-    for side, part in (("upper", slice(0, count)), ("lower", slice(count, None))):
-        gains = 20 * np.log10(np.asarray(responses[side]) / pins[part])
-        curves[side] = (np.asarray(plan[side]) / 1e6, gains)
-    return curves
+    gains = pin_gains(t, column(table, "vrf"), column(table, "vi"), column(table, "vq"),
+                      param(values, "flo"), plan, settle)
+    return {side: (np.asarray(plan[side]) / 1e6, 20 * np.log10(gains[side])) for side in ("upper", "lower")}
 
 
 def state_gains(folder):

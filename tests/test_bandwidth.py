@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure.bandwidth import corner_frequency, read_tone_plan, sideband_responses
+from measure.bandwidth import corner_frequency, pin_gains, read_tone_plan, sideband_responses
 from measure.waves import MeasureError
 from tests.cases.signals import single_pole, times
 
@@ -56,3 +56,26 @@ def test_tone_plan_refuses_shared_frequencies():
 def test_tone_plan_refuses_missing_file():
     with pytest.raises(MeasureError):
         read_tone_plan("tests/cases/no_such_plan.txt")
+
+
+def test_corner_is_referred_to_the_pin():
+    """Tones that reach RF_IN with less amplitude far from the LO must not pull the corner in."""
+    flo = 2.45e9
+    t = times(140e-9)
+    vrf = np.zeros_like(t)
+    vi = np.zeros_like(t)
+    vq = np.zeros_like(t)
+    for side, offsets, sign in (("upper", UPPER, 1), ("lower", LOWER, -1)):
+        for k, f in enumerate(offsets):
+            pin = 1e-3 / (1 + f / 300e6)
+            h = 10 * single_pole(f, 250e6)
+            vrf += pin * np.cos(2 * np.pi * (flo + sign * f) * t + 0.4 * k)
+            phase = 2 * np.pi * f * t + 0.9 * k
+            vi += pin * abs(h) * np.cos(phase + np.angle(h))
+            vq += pin * abs(h) * np.cos(phase + np.angle(h) - sign * np.pi / 2)
+    plan = {"upper": UPPER, "lower": LOWER}
+    gains = pin_gains(t, vrf, vi, vq, flo, plan, 40e-9)
+    for side in ("upper", "lower"):
+        assert corner_frequency(plan[side], gains[side]) == pytest.approx(250e6, rel=0.01)
+    unreferred = sideband_responses(t, vi, vq, plan, 40e-9)
+    assert corner_frequency(UPPER, unreferred["upper"]) < 200e6

@@ -35,3 +35,12 @@ def test_rc_product_of_a_known_pole():
     gains = 20 * np.log10(4 / np.abs(1 + 1j * freqs * 2 * np.pi * 0.63e-9))
     assert rc_product_ns(freqs, gains) == pytest.approx(0.63, rel=0.01)
     assert rc_product_ns(freqs, gains - 6) == pytest.approx(0.63, rel=0.01)
+
+
+def test_each_channel_is_read_from_its_own_column():
+    table = {"state": np.array([0, 1, 2, 3]), "gain_i_db": np.array([-13.0, -8.0, -2.0, 3.0]),
+             "gain_q_db": np.array([-12.0, -8.0, -2.0, 3.0])}
+    assert range_and_min_step(gains_by_state(table, "gain_i_db"))[0] == pytest.approx(16.0)
+    assert range_and_min_step(gains_by_state(table, "gain_q_db"))[0] == pytest.approx(15.0)
+    with pytest.raises(MeasureError):
+        gains_by_state(table)

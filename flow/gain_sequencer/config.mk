@@ -13,10 +13,10 @@ export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.1
 
 # FLOORPLAN
-# The block holds only a handful of cells, so the core is sized for one strap of each upper power layer
-# and for the seven pins rather than by utilisation.
-export DIE_AREA  = 0 0 60 60
-export CORE_AREA = 10 10 50 50
+# The block holds 23 flip-flops and has 24 signal pins. The core is sized so that the placed cells, the
+# flow's buffers included, fill about a third of it.
+export DIE_AREA  = 0 0 90 90
+export CORE_AREA = 10 10 80 80
 export PLACE_DENSITY = 0.5
 
 # RUN

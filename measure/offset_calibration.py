@@ -1,0 +1,100 @@
+"""Offsets before and after the DC-offset calibration, its codes, and the offsets at the other gain states."""
+
+import sys
+
+import numpy as np
+
+from measure.waves import MeasureError, column, param, read_params, read_table, report, run_dir
+
+PATHS = ("i", "q")
+BITS = 7
+FULL_SCALE = 2 ** BITS - 1
+LOGIC_MARGIN = 0.1  # of the supply: a trim bit nearer mid-rail than this is undefined
+
+
+def window_mean(t, y, start, length):
+    """Mean of y over [start, start + length)."""
+    keep = (t >= start - 1e-15) & (t < start + length - 1e-15)
+    if np.count_nonzero(keep) < 4:
+        raise MeasureError(f"too few samples in {start:g} s to {start + length:g} s")
+    return float(np.mean(y[keep]))
+
+
+def code_at(table, path, time, supply):
+    """Trim code of one path from its bit columns (t{path}6 is the MSB) at the given time."""
+    t = column(table, "time")
+    if not t[0] <= time <= t[-1]:
+        raise MeasureError(f"no sample at {time:g} s")
+    code = 0
+    for bit in range(BITS - 1, -1, -1):
+        level = float(np.interp(time, t, column(table, f"t{path}{bit}")))
+        if LOGIC_MARGIN * supply < level < (1 - LOGIC_MARGIN) * supply:
+            raise MeasureError(f"trim bit {path}{bit} sits at {level:.3f} V, between the logic levels")
+        code = 2 * code + (level > supply / 2)
+    return code
+
+
+def calibration_error(residual, code):
+    """What a calibration left uncorrected. A higher code moves the output negative, so a code at the end
+    of its range with the residual beyond that end has done all it can, and leaves no error."""
+    if not 0 <= code <= FULL_SCALE:
+        raise MeasureError(f"code {code} is outside 0 to {FULL_SCALE}")
+    if (code == FULL_SCALE and residual > 0) or (code == 0 and residual < 0):
+        return 0.0
+    return abs(residual)
+
+
+def calibration(table, values):
+    """Offsets before and after (V), and codes, of each path, from one calibration transient."""
+    t = column(table, "time")
+    before, after, read = (param(values, name) for name in ("before", "after", "read"))
+    if not before + read <= after:
+        raise MeasureError("the read after calibration starts before the read before it ends")
+    result = {}
+    for path in PATHS:
+        y = column(table, "v" + path)
+        result[path] = {
+            "before": window_mean(t, y, before, read),
+            "after": window_mean(t, y, after, read),
+            "code": code_at(table, path, after + read, param(values, "supply")),
+        }
+    return result
+
+
+def main():
+    folder = run_dir()
+    rf_table = read_table(folder / "offset_rf.txt")
+    rf_values = read_params(folder / "offset_rf.par")
+    rf = calibration(rf_table, rf_values)
+    for path in PATHS:
+        report(f"offset_before_{path}_mv", 1e3 * rf[path]["before"])
+        report(f"residual_{path}_mv", 1e3 * rf[path]["after"])
+        report(f"code_{path}", rf[path]["code"], "d")
+    report("residual_mv", 1e3 * max(abs(rf[path]["after"]) for path in PATHS))
+
+    # a mismatch sample runs the RF-mode calibration alone
+    if param(rf_values, "samples") != 0:
+        return
+
+    t = column(rf_table, "time")
+    for state in (2, 1, 0):
+        start = param(rf_values, f"state{state}") + 10e-9
+        for path in PATHS:
+            offset = window_mean(t, column(rf_table, "v" + path), start, param(rf_values, "read"))
+            report(f"state{state}_offset_{path}_mv", 1e3 * offset)
+
+    test_table = read_table(folder / "offset_test.txt")
+    test_values = read_params(folder / "offset_test.par")
+    test = calibration(test_table, test_values)
+    for path in PATHS:
+        report(f"test_before_{path}_mv", 1e3 * test[path]["before"])
+        report(f"test_residual_{path}_mv", 1e3 * test[path]["after"])
+        report(f"test_code_{path}", test[path]["code"], "d")
+    report("test_error_mv", 1e3 * max(calibration_error(test[path]["after"], test[path]["code"]) for path in PATHS))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as error:
+        sys.exit(f"offset_calibration: {error}")

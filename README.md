@@ -4,8 +4,10 @@ SKY130 IP for the second conversion of a Ku-band digital beam-forming receiver. 
 2.45 GHz IF single-ended from 50 ohm, converts it to differential in a CMOS active balun and mixes it to
 baseband in two double-balanced nMOS Gilbert mixers driven in quadrature. A two-stage RC polyphase filter
 with self-biased inverter chains makes the quadrature LO. Two DC-coupled nMOS VGAs with switched source
-degeneration give four gain states and drive differential I/Q into 100 ohm. A test pin holds the LO drivers
-static so that a production tester can read each gain state with a 1 MHz tone.
+degeneration give four gain states and drive differential I/Q into 100 ohm. A 7-bit current trim at each
+VGA input, set by a comparator and a successive-approximation search on seven strobes, nulls the output's DC
+offset. A test pin holds the LO drivers static so that a production tester can read each gain state with a
+1 MHz tone and run the offset calibration without an LO.
 
 ```
             +---------+  bal_p/n  +-----------+ mix_i_p/n +---------+
@@ -19,7 +21,12 @@ LO_P, LO_N --> +--------------------------------+              |
  (100 ohm)     | lo_quadrature: RC polyphase    |<-- TEST
                | and four inverter chains       |
                +--------------------------------+
-IBIAS -------> bias (mirrors) --> balun, mixers, vgas
+IBIAS -------> bias (mirrors) --> balun, mixers, vgas, offset_dacs
+
+STROBE, RESET_N, TEST, CAL --> pin_schmitt --> gain_sequencer --> gain code to both vgas
+                                                    ^      |
+                               comparator decisions |      v trim codes
+                                               offset_dac (I), offset_dac (Q), at the vga inputs
 ```
 
 ## Results
@@ -68,10 +75,13 @@ Pass the tests (the layout, the measurement tests, then `signoff run` on every c
 `.ci/run` on a clean clone of this release, with HOME empty, took 18 min 16 s on 8 cores and ended with
 both configurations in SIGNOFF PASS and an empty pending list.
 
-The gain sequencer has three targets of its own. `make sequencer` maps it to sky130_fd_sc_hd cells and writes
-its transistor netlist, and `make netlists` calls it. `make -s sequencer-bench` runs its self-checking bench and
-its reset test in Icarus, on the RTL and on the mapped netlist. `make sequencer-flow` takes it through the stock
-OpenROAD flow to GDS in about a minute, then prints its slack at the slow and fast corners and its violations.
+`make` with no target builds every view: the netlists, the model, the layout and the routed sequencer.
+
+The gain sequencer and the offset search share one module with three targets of its own. `make sequencer`
+takes it through the stock OpenROAD flow in `build/seq/flow` and writes the routed netlist as SPICE on the
+kit's cells with Yosys's `write_spice`, and `make netlists` calls it. `make -s sequencer-bench` runs its
+self-checking bench and its reset test in Icarus, on the RTL and on the routed netlist. `make sequencer-flow`
+runs the flow again in its own folder and prints the slack at the slow and fast corners and the violations.
 
 Other targets, outside CI:
 
@@ -85,15 +95,15 @@ Other targets, outside CI:
 | `make sweeps` | the model's two-tone and image-rejection sweeps at every corner (`doc/sweeps.rst`) |
 | `make plots`, `make schematic-png`, `make datasheet-table` | the datasheet's curves (matplotlib), its schematic pictures (xschem on xvfb-run) and its results table from the last `make signoff` |
 | `make review-rail-droop` | review run R21, supply collapse in the drawn block with wire resistance |
-| `make review-test-toggle` | the sequencer's cells at transistor level through four strobes and a TEST toggle within a strobe, at tt, ss_cold and ff_cold |
+| `make review-self-mixing` | the offset calibration with a -40 dBm tone at the LO frequency on RF_IN, standing in for the board's self-mixing |
 
 ## Contents
 
 | Folder | What it holds |
 |---|---|
-| `xschem/` | leaf cells: `balun`, `mixer`, `lo_quadrature`, `vga`, `bias` |
-| `rtl/` | the gain sequencer, SystemVerilog |
-| `logic/` | the sequencer's Icarus benches, its Yosys script and the converter from mapped Verilog to SPICE |
+| `xschem/` | leaf cells: `balun`, `mixer`, `lo_quadrature`, `vga`, `bias`, `offset_dac`, `pin_schmitt` |
+| `rtl/` | the gain sequencer and offset search, SystemVerilog |
+| `logic/` | the sequencer's Icarus benches, the Yosys script that writes the routed netlist as SPICE, and its pin-order check |
 | `flow/` | the sequencer's OpenROAD flow script, its flow settings and its constraints |
 | `layout/` | the Magic script that draws lo_quadrature, and the script for its picture |
 | `spice/` | the top level `downconverter`, hand-written SPICE |
@@ -114,6 +124,7 @@ Other targets, outside CI:
 | IBIAS | input | 100 uA pushed into the pin, from a source with 1 Mohm or more in parallel |
 | GAIN1, GAIN0 | input | gain code in RF mode, 3 is the highest gain |
 | TEST | input | 1 holds LOI_P and LOQ_P high and LOI_N and LOQ_N low, and hands the gain code to the sequencer |
-| STROBE | input | in test mode each rising edge steps the gain code by one, 3 wraps to 0 |
-| RESET_N | input | 0 clears the sequencer's count to 0 |
+| STROBE | input | in test mode with CAL at 0 each rising edge steps the gain code by one, 3 wraps to 0; with CAL at 1 each strobe is one step of the offset calibration. Schmitt-trigger input, 1 us edges or faster |
+| RESET_N | input | 0 clears the sequencer's count to 0 and sets both trim codes to mid-scale. Schmitt-trigger input |
+| CAL | input | 1 runs the offset calibration on the strobes, 0 holds the trim codes |
 | I_P, I_N, Q_P, Q_N | output | baseband, DC-coupled, for 100 ohm differential and 1 pF per side |
