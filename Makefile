@@ -148,7 +148,7 @@ review-stuck-hold:
 review-self-mixing: netlists layout
 	signoff sim $(CONFIG) offset_calibration --corner tt --samples 0 --at leak=1 --out build/review/self_mixing
 
-# The calibration's 20 mismatch samples, RF mode at tt, about half an hour a sample on one core
+# The calibration's 20 mismatch samples, RF mode at tt, over half an hour a sample
 review-calibration-mismatch: netlists layout
 	signoff sim benches/review.toml offset_calibration --corner tt --samples 20 -j 8 --out build/review/calibration_mismatch
 

@@ -9,8 +9,8 @@ downconverter: logic pins as a tester drives them, Schmitt triggers and the rout
 .csparam supply={vdd}
 
 * SOLVER
-* Gear integration keeps the edges free of trapezoidal ringing, and trtol=1 (default 7) lets the
-* truncation check follow the step guards below.
+* Gear integration keeps the edges free of trapezoidal ringing. The truncation check needs trtol=1
+* (default 7) to follow the step guards below.
 .option klu method=gear trtol=1
 
 * SUPPLY
@@ -42,8 +42,8 @@ Vg0 g0_src 0 0
 Rg0 g0_src gain0 500
 
 * COMPARATOR DECISIONS
-* COMP_I and COMP_Q take opposite levels and swap halfway through every strobe, as the comparators'
-* decisions would, and the trims must ignore them with CAL low.
+* COMP_I and COMP_Q take opposite levels and swap every 5 us from 4.5 us, each time with STROBE high, as
+* the comparators' decisions would. The trims must ignore them with CAL low.
 Vcomp_i comp_i 0 pulse(0 {vdd} 4.5u 1n 1n {5u-1n} 10u)
 Vcomp_q comp_q 0 pulse({vdd} 0 4.5u 1n 1n {5u-1n} 10u)
 
@@ -57,9 +57,9 @@ xseq strobe_in reset_in test_in cal_in gain1 gain0 comp_i comp_q code1 code0
 
 * LOADS
 * The gain decoders of both VGAs and the trim inputs and comparator clocks of both offset cells are
-* replaced by their input capacitance. One input draws, over a full swing, a charge of 14.9 fF times VDD
-* on G1, 11.2 fF on G0, 6.7 fF on CLK with its wire and 1.7 fF on a trim bit (largest over the five
-* corners and the states of the other inputs). Each value below is that times the inputs on the net.
+* replaced by their input capacitance. Over a full swing one input draws the charge of 14.9 fF on G1,
+* 11.2 fF on G0, 6.7 fF on CLK with its wire and 1.7 fF on a trim bit, the largest over the five corners
+* and the states of the other inputs. Each capacitor is that value times the inputs on its net, rounded up.
 Ccode1 code1 0 30f
 Ccode0 code0 0 23f
 Cstrobe strobe_in 0 14f
@@ -84,7 +84,8 @@ Ctq0 tq0 0 2f
 * swallows the snap then solves the clock tree and every latch at once, and a latch can settle in either
 * state. Each source copies its trigger's distance from the nearer rail onto a capacitor of its own, whose
 * charge grows from zero and makes the check shorten the step before the snap. The sources load nothing,
-* and CAL never moves. 1 nF holds 10 fC, ngspice's charge floor (chgtol), once a trigger is 10 uV off its rail.
+* and CAL never moves. 1 nF holds 10 fC, the charge floor of the check (chgtol), once a trigger is 10 uV
+* off its rail.
 Bguard_strobe guard_strobe 0 v=v(xpin_strobe.trig_b)*(1-v(xpin_strobe.trig_b)/{vdd})
 Cguard_strobe guard_strobe 0 1n
 Bguard_reset guard_reset 0 v=v(xpin_reset.trig_b)*(1-v(xpin_reset.trig_b)/{vdd})

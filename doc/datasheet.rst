@@ -88,7 +88,9 @@ Results
 -------
 
 The table comes from ``make signoff`` on the commit that it names, which runs ``signoff run`` on
-``signoff/downconverter.toml`` and ``signoff/lo_quadrature.toml``. In the channel configuration the
+``signoff/downconverter.toml`` and ``signoff/lo_quadrature.toml``. It is still the third release's run;
+the fourth release's rows (logic pins, trim, comparator and calibration) are not in it, and their figures
+from single-bench runs of this release are given in the sections below. In the channel configuration the
 balun, mixers, VGAs, bias, trims, comparators and Schmitt triggers are schematics with junction areas and
 estimated wire loads, lo_quadrature is its drawn layout extracted with capacitance only, and the logic is
 the flow's routed netlist on the kit's cell transistors, whose layouts are extracted with capacitance
@@ -139,7 +141,10 @@ Gain control and test mode
 --------------------------
 
 In RF mode GAIN1 and GAIN0 set the VGA code directly. The four states are about 5 dB apart (smallest step
-4.72 dB at ss_cold) and span 15.6 to 16.4 dB over the corners.
+4.72 dB at ss_cold) and span 15.6 to 16.4 dB over the corners, on the third release's bench with ideal
+sources for the bias block and the balun. With the bias block, the balun and the LO drivers as
+transistors the range is 16.07 dB and the smallest step 5.10 dB at tt (``signoff sim`` of ``gain_steps``,
+schematic, this release).
 
 In test mode the tester sets TEST, turns the LO off and applies a 1 MHz tone at RF_IN. The inverter
 chains then hold each mixer's switches static, so the mixers pass the tone to the VGAs as linear
@@ -166,10 +171,13 @@ sequencer at transistor level, and four strobes read codes 1, 2, 3 and 0 at ever
 strobe TEST falls and rises again, and the code reads the pins and then the count, each bit within 10% of a
 rail (tt). The slowest STROBE edge that the benches cover is 1 us from 10 to 90%.
 
-The sequencer is synthesisable SystemVerilog. Its self-checking bench and its reset test run in Icarus on
-the RTL and on the mapped netlist, and the stock OpenROAD flow for sky130_fd_sc_hd routes it with no
-violation, with 3.797 ns of setup slack and 0.177 ns of hold slack at the slow and fast corners with a 5%
-derate.
+The sequencer and the offset search are one synthesisable SystemVerilog module. Its self-checking bench,
+which also checks the codes found against a comparator model for offsets beyond both ends of the range,
+near zero and of each sign, and its reset test run in Icarus on the RTL and on the routed netlist with 0
+failures and 0 unknown outputs. The stock OpenROAD flow for sky130_fd_sc_hd routes it with no violation,
+with 3.559 ns of setup slack and 0.165 ns of hold slack at the slow and fast corners with a 5% derate, the
+inputs given the tester's transition (``sequencer`` and ``sequencer_flow`` in this release's CI run on
+commit 907d5e3).
 
 DC-offset calibration
 ---------------------
@@ -225,6 +233,61 @@ change and after a large temperature change.
 
 The trim's reach falls short of 40 mV at ss_hot_lowrc, where the VGA's gain and the mixer load are
 lowest; the row is on the pending list.
+
+.. list-table:: Calibration of the whole channel in state 3, logic at transistor level, ``offset_calibration``
+   in this release's CI run on commit 907d5e3 (schematic blocks, lo_quadrature and the routed cells
+   extracted with capacitance only). Offsets in mV, I / Q.
+   :header-rows: 1
+
+   * - Corner
+     - RF mode, before
+     - RF mode, after
+     - Codes
+     - States 2, 1, 0 after
+     - Test mode, before
+     - Test mode, after
+   * - tt
+     - -0.32 / -0.29
+     - 0.31 / 0.31
+     - 63 / 63
+     - 0.14, 0.08, 0.04 / 0.19, 0.10, 0.06
+     - -0.31 / -0.31
+     - 0.30 / 0.30
+   * - ss_cold
+     - -0.24 / -0.51
+     - 0.14 / 0.56
+     - 63 / 63
+     - 0.07, 0.18, 0.10 / 0.27, 0.11, 0.06
+     - -0.47 / -0.47
+     - 0.45 / 0.45
+   * - ss_hot
+     - -0.41 / -0.35
+     - 0.37 / 0.42
+     - 63 / 63
+     - 0.19, 0.10, 0.06 / 0.22, 0.12, 0.07
+     - -0.40 / -0.40
+     - 0.38 / 0.38
+   * - ss_hot_lowrc
+     - -0.28 / -0.25
+     - 0.25 / 0.27
+     - 63 / 63
+     - 0.14, 0.08, 0.04 / 0.16, 0.08, 0.04
+     - -0.27 / -0.27
+     - 0.27 / 0.27
+   * - ff_cold
+     - -0.27 / -0.12
+     - 0.18 / 0.20
+     - 63 / 63
+     - 0.10, 0.06, 0.03 / 0.13, 0.07, 0.02
+     - -0.21 / -0.21
+     - 0.20 / 0.20
+
+Without mismatch the channel's offset is a few tenths of a millivolt at every corner, so these runs show
+that the search settles on the code nearest the null, within half a step, but do not exercise its range.
+Over 20 mismatch samples at tt the offset before calibration was about +/-10 mV in the second release; the
+calibration's mismatch run (``make review-calibration-mismatch``, one run a sample of over half an hour)
+is outside CI and has not been run yet. The planted fault with the comparator's low-pass wired to the
+opposite outputs drives both codes to an end of their range, which the test-mode residual row catches.
 
 Behavioural model
 -----------------

@@ -139,3 +139,36 @@ loads and a gain near 11, which divides the latch's share. Its gate, about 1 pF,
 capacitor, so the pole fell to 12 to 16 MHz to keep the added load under 10 fF, and the calibration strobe
 must stay low for 70 ns so that a 32 mV step settles to 0.5 mV. The offset is 0.39 mV sigma (``offset_dac``
 with 20 samples at tt).
+
+Slow-edge sequencer bench stepping wrongly with a long time step
+----------------------------------------------------------------
+The first ``sequencer_pins`` bench, with a 20 ns maximum step, read codes 1, 1, 2, 3 at tt in one run and
+0, 1, 0, 1 in another, and passed with a 2 ns step in eleven minutes, by luck: a 2 ns run without the loads
+lost a trim bit. The Schmitt trigger snaps in under a nanosecond halfway up its 1 us ramp.
+The truncation check missed the start of the snap, so one step took in the whole edge of the clock tree
+and every latch at once, and a latch could settle either way. The bench now uses Gear integration with
+trtol=1, and a behavioural source per trigger copies the trigger's distance from its rail onto a 1 nF
+capacitor, whose charge makes the check shorten the step before the snap. The VGA and offset cells on the
+logic's outputs became their input capacitance (the charge one input draws over a full swing, the largest
+over the corners), and the comparator decisions became sources that swap during every strobe. The bench
+reads 1, 2, 3, 0 at every corner in 73 to 123 s a corner, with the same results and edge times within 1 ps
+at a 37 ns and a 230 ns maximum step.
+
+Offset trim reach at ss_hot_lowrc
+---------------------------------
+The 7-bit trim takes its unit current from the 10 uA reference mirrored from IBIAS. Its output step per
+code follows the mixer load resistance and the VGA gain, and spreads 1.68 times over the corners (0.54 mV
+at ss_hot_lowrc to 0.91 mV at ss_cold, ``offset_trim``). A 1.0 mV step and a 40 mV reach allow 1.59
+times, so the reach is 34.3 mV at ss_hot_lowrc while the step is 0.94 mV at ss_cold. The row is on the
+pending list. A reference that tracks the poly resistors (a current set by a voltage across the same poly)
+would take out most of the spread.
+
+Calibration bench far slower than planned
+-----------------------------------------
+The plan gave the whole-channel calibration about 400 ns and a minute or two of CPU a run. One run with
+the LO running and the logic at transistor level, 760 ns long, took 37 minutes at tt with KLU on a loaded
+machine. Bypass, trtol=20 and a 40 ps step brought it to 14 minutes but moved the test-mode offset by
+1 mV, so the bench keeps KLU alone. For the first 30 ns the same deck took 60 s with the routed logic and 6.9 s with
+its outputs held by sources: the logic's cell transistors take about 88% of every time point, although
+they are idle. The RF benches therefore run the analog channel with its codes held by sources, and the
+calibration's 20 mismatch samples run outside CI.

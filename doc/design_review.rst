@@ -319,7 +319,8 @@ runs of this release's schematics during the work; the rows named come from this
      - Tester tone set to -52 dBm. At that crossing the state-3 gain at -50 dBm is within 0.041 dB of
        its gain at -60 dBm, and within 0.010 dB at -55 dBm (``signoff sim`` of ``test_mode`` at
        ff_cold_highrc, swept over the tone level).
-     - ``test_mode`` at that crossing with samples in ``make crossings``.
+     - ``test_mode`` at that crossing with samples in ``make crossings``, not yet run on this release: a
+       run beside this release's CI timed out before it finished.
    * - R36
      - The bandwidth was referred to the source EMF.
      - low
@@ -360,7 +361,7 @@ runs of this release's schematics during the work; the rows named come from this
      - medium
      - The plan's 30 CPU-minutes was about ten times short: the routed logic's cell transistors take
        about 88% of every time point (6.9 s without them against 60 s with them for the first 30 ns), and
-       one calibration takes 14 minutes on one core at typical. The RF benches now run the analog channel
+       one calibration takes about 37 minutes at typical with KLU on a loaded machine. The RF benches now run the analog channel
        with its codes held by sources, since the logic holds them still; the logic at transistor level
        stays in ``test_mode``, ``sequencer_pins`` and ``offset_calibration``. The 20 mismatch samples run
        outside CI.

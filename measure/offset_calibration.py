@@ -61,15 +61,19 @@ def calibration(table, values):
     return result
 
 
+def report_paths(result, before, after, code):
+    for path in PATHS:
+        report(f"{before}_{path}_mv", 1e3 * result[path]["before"])
+        report(f"{after}_{path}_mv", 1e3 * result[path]["after"])
+        report(f"{code}_{path}", result[path]["code"], "d")
+
+
 def main():
     folder = run_dir()
     rf_table = read_table(folder / "offset_rf.txt")
     rf_values = read_params(folder / "offset_rf.par")
     rf = calibration(rf_table, rf_values)
-    for path in PATHS:
-        report(f"offset_before_{path}_mv", 1e3 * rf[path]["before"])
-        report(f"residual_{path}_mv", 1e3 * rf[path]["after"])
-        report(f"code_{path}", rf[path]["code"], "d")
+    report_paths(rf, "offset_before", "residual", "code")
     report("residual_mv", 1e3 * max(abs(rf[path]["after"]) for path in PATHS))
 
     # a mismatch sample runs the RF-mode calibration alone
@@ -86,10 +90,7 @@ def main():
     test_table = read_table(folder / "offset_test.txt")
     test_values = read_params(folder / "offset_test.par")
     test = calibration(test_table, test_values)
-    for path in PATHS:
-        report(f"test_before_{path}_mv", 1e3 * test[path]["before"])
-        report(f"test_residual_{path}_mv", 1e3 * test[path]["after"])
-        report(f"test_code_{path}", test[path]["code"], "d")
+    report_paths(test, "test_before", "test_residual", "test_code")
     report("test_error_mv", 1e3 * max(calibration_error(test[path]["after"], test[path]["code"]) for path in PATHS))
 
 

@@ -32,12 +32,15 @@ STROBE, RESET_N, TEST, CAL --> pin_schmitt --> gain_sequencer --> gain code to b
 ## Results
 
 `make signoff` runs `signoff run` on `signoff/downconverter.toml` at the five locked corners (tt, ss_cold,
-ss_hot, ss_hot_lowrc, ff_cold) and on `signoff/lo_quadrature.toml`; both end in SIGNOFF PASS, and
-`signoff/pending` is empty. In the channel configuration the balun, mixers, VGAs and bias are schematics
-with estimated wire loads, lo_quadrature is its drawn layout extracted with capacitance only, and the gain
-sequencer is its mapped netlist on the kit's cell transistors. The block configuration extracts
-lo_quadrature with wire resistance. The datasheet (`doc/datasheet.rst`) holds the results table at every
-corner from that run, each figure with the netlist that made it, and its curves. Headline figures:
+ss_hot, ss_hot_lowrc, ff_cold) and on `signoff/lo_quadrature.toml`. In the channel configuration the
+balun, mixers, VGAs, bias, offset trims and Schmitt triggers are schematics with estimated wire loads,
+lo_quadrature is its drawn layout extracted with capacitance only, and the logic is the flow's routed
+netlist on the kit's cell transistors. The RF benches run the analog channel with its codes held by
+sources; `test_mode`, `sequencer_pins` and `offset_calibration` run the logic at transistor level. The
+block configuration extracts lo_quadrature with wire resistance. The figures below are those of the
+third release's `make signoff` (commit d922e0c), which the datasheet's results table still holds; this
+release's run is described under Use. The offset calibration's own figures are in the datasheet's
+calibration section.
 
 | Figure | Limit | Result (worst, where) |
 |---|---|---|
