@@ -88,9 +88,9 @@ Results
 -------
 
 The table comes from ``make signoff`` on the commit that it names, which runs ``signoff run`` on
-``signoff/downconverter.toml`` and ``signoff/lo_quadrature.toml``. It is still the third release's run;
-the fourth release's rows (logic pins, trim, comparator and calibration) are not in it, and their figures
-from single-bench runs of this release are given in the sections below. In the channel configuration the
+``signoff/downconverter.toml`` and ``signoff/lo_quadrature.toml``; here it is this release's CI run on a
+clean clone of commit 907d5e3, which ended in SIGNOFF OPEN with trim_range the one open row. The prose
+figures below that name no run are still the third release's (commit d922e0c). In the channel configuration the
 balun, mixers, VGAs, bias, trims, comparators and Schmitt triggers are schematics with junction areas and
 estimated wire loads, lo_quadrature is its drawn layout extracted with capacitance only, and the logic is
 the flow's routed netlist on the kit's cell transistors, whose layouts are extracted with capacitance

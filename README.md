@@ -37,10 +37,10 @@ balun, mixers, VGAs, bias, offset trims and Schmitt triggers are schematics with
 lo_quadrature is its drawn layout extracted with capacitance only, and the logic is the flow's routed
 netlist on the kit's cell transistors. The RF benches run the analog channel with its codes held by
 sources; `test_mode`, `sequencer_pins` and `offset_calibration` run the logic at transistor level. The
-block configuration extracts lo_quadrature with wire resistance. The figures below are those of the
-third release's `make signoff` (commit d922e0c), which the datasheet's results table still holds; this
-release's run is described under Use. The offset calibration's own figures are in the datasheet's
-calibration section.
+block configuration extracts lo_quadrature with wire resistance. The datasheet's results table comes
+from this release's CI run on a clean clone of commit 907d5e3 (SIGNOFF OPEN, trim_range open); the
+headline figures below are still those of the third release's `make signoff` (commit d922e0c). The offset
+calibration's own figures are in the datasheet's calibration section.
 
 | Figure | Limit | Result (worst, where) |
 |---|---|---|
@@ -75,8 +75,10 @@ Pass the tests (the layout, the measurement tests, then `signoff run` on every c
 
     make test
 
-`.ci/run` on a clean clone of this release, with HOME empty, took 18 min 16 s on 8 cores and ended with
-both configurations in SIGNOFF PASS and an empty pending list.
+`.ci/run` on a clean clone of commit 907d5e3, with HOME empty on 8 cores, ended the channel configuration
+in SIGNOFF OPEN (39 of 40 spec items, trim_range open on the pending list, faults 5 of 5) and lo_quadrature in SIGNOFF
+PASS, with exit status 0, in 2 h 1 min 14 s, far over the 30 minutes that CI should take: the calibration and test-mode benches simulate
+the routed logic at transistor level, and its cells take about 88% of every time point.
 
 `make` with no target builds every view: the netlists, the model, the layout and the routed sequencer.
 
