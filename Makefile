@@ -76,9 +76,15 @@ channel: netlists layout
 pytest:
 	python3 -m pytest -q
 
-# every configuration runs, and the target fails if any of them failed
+# Every configuration runs, side by side, and the target fails if any of them failed. Each one's report
+# is printed whole once all have ended.
 signoff: netlists model layout
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build/logs; pids=""; \
+	for config in $(CONFIGS); do \
+	    signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; exit $$status
 
 test: netlists model layout pytest signoff
 	@echo "Open items (signoff/pending):"

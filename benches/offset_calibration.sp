@@ -1,28 +1,28 @@
-downconverter: DC-offset calibration of I and Q, in RF mode and in test mode
+downconverter: DC-offset calibration of I and Q in RF mode
 * RF mode: TEST holds the LO drivers for the operating point and is released at t = 0 with the LO running
 * and RF_IN at its 50 ohm source with no signal, in gain state 3. RESET_N, low for the operating point,
 * sets both trim codes to mid-scale. The offset before calibration is read over the 20 ns before CAL
 * rises. Seven strobes at the fastest timing that the datasheet allows (20 ns high, 70 ns low) run the
 * search. CAL falls 10 ns after the seventh falling edge, the residual is read from 10 ns later, and the
 * gain pins then step to states 2, 1 and 0, each read over 20 ns after 10 ns of settling.
-* Test mode: a second transient with the LO stopped and TEST held. Three strobes with CAL low first step
-* the gain count to state 3, then the same calibration runs against the test-mode offset.
-* Every offset is a mean over 20 ns, which is 49 LO periods. The mismatch samples run the RF-mode
-* calibration alone, without the other states and the test mode, whose rows are at typical.
+* Every offset is a mean over 20 ns, which is 49 LO periods. The mismatch samples run the calibration
+* alone, without the other states.
 
 .include $ROOT/spice/downconverter.spice
 .include $ROOT/benches/top.inc
 
 * KLU halves the run time of this transient; it breaks only .noise, which this bench does not run.
-* Bypass, trtol=20 and a 40 ps step halved it again but moved the test-mode offset by 1 mV at tt.
+* trtol=20 and a 40 ps step cut it from 27 to 12 minutes at tt and moved the offsets by 0.15 mV or less
+* and the residuals by 0.03 mV or less. Bypass must stay off: it moved the test-mode step error from 0.07
+* to 0.38 dB on the test-mode bench.
 .option klu
+.option trtol=20
 
 .param flo=2.45e9 edge=1n high=20n period=90n first=70n read=20n
-.param test_on=0 pre={3*test_on}
-.param cal_on={first+pre*period-8n} cal_off={first+(pre+6)*period+high+10n}
+.param cal_on={first-8n} cal_off={first+6*period+high+10n}
 .param before={cal_on-2n-read} after={cal_off+10n}
 .param state2={after+read} state1={state2+30n} state0={state1+30n}
-.param tstop={(1-test_on)*(state0+30n)+test_on*(after+read)} rf_stop={after+read}
+.param tstop={state0+30n} rf_stop={after+read}
 .csparam before={before}
 .csparam after={after}
 .csparam read={read}
@@ -41,15 +41,15 @@ Vrf rf_src 0 sin(0 {leak*sqrt(8*50*1e-7)} {flo})
 Rrf rf_src rf_x 50
 Crf rf_x rf_in 10n
 
-* TEST RELEASED AT 0 IN RF MODE, HELD IN TEST MODE
-Vtest test_src 0 pwl(0 {vdd} 100p {vdd*test_on})
+* TEST RELEASED AT 0
+Vtest test_src 0 pwl(0 {vdd} 100p 0)
 Rtest test_src test 500
 
 * RESET RELEASED AT 5 NS
 Vreset reset_src 0 pwl(0 0 5n 0 {5n+edge} {vdd})
 Rreset reset_src reset_n 500
 
-* STATE 3, THEN 2, 1 AND 0 IN RF MODE
+* STATE 3, THEN 2, 1 AND 0
 Vg1 g1_src 0 pwl(0 {vdd} {state1} {vdd} {state1+edge} 0)
 Rg1 g1_src gain1 500
 Vg0 g0_src 0 pwl(0 {vdd} {state2} {vdd} {state2+edge} 0 {state1} 0 {state1+edge} {vdd} {state0} {vdd}
@@ -59,7 +59,7 @@ Rg0 g0_src gain0 500
 * CAL AND THE STROBES
 Vcal cal_src 0 pwl(0 0 {cal_on} 0 {cal_on+edge} {vdd} {cal_off} {vdd} {cal_off+edge} 0)
 Rcal cal_src cal 500
-Vstrobe strobe_src 0 pulse(0 {vdd} {first} {edge} {edge} {high-edge} {period} {pre+7})
+Vstrobe strobe_src 0 pulse(0 {vdd} {first} {edge} {edge} {high-edge} {period} 7)
 Rstrobe strobe_src strobe 500
 
 .control
@@ -67,15 +67,14 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* RF MODE
 print before after read state2 state1 state0 supply samples > offset_rf.par
 save v(i_p) v(i_n) v(q_p) v(q_n) v(xdut.trim_i6) v(xdut.trim_i5) v(xdut.trim_i4) v(xdut.trim_i3)
 + v(xdut.trim_i2) v(xdut.trim_i1) v(xdut.trim_i0) v(xdut.trim_q6) v(xdut.trim_q5) v(xdut.trim_q4)
 + v(xdut.trim_q3) v(xdut.trim_q2) v(xdut.trim_q1) v(xdut.trim_q0)
 if samples eq 0
-  tran 10p $&tstop 0 20p
+  tran 10p $&tstop 0 40p
 else
-  tran 10p $&rf_stop 0 20p
+  tran 10p $&rf_stop 0 40p
 end
 linearize v(i_p) v(i_n) v(q_p) v(q_n) v(xdut.trim_i6) v(xdut.trim_i5) v(xdut.trim_i4) v(xdut.trim_i3)
 + v(xdut.trim_i2) v(xdut.trim_i1) v(xdut.trim_i0) v(xdut.trim_q6) v(xdut.trim_q5) v(xdut.trim_q4)
@@ -97,39 +96,5 @@ let tq2 = v(xdut.trim_q2)
 let tq1 = v(xdut.trim_q1)
 let tq0 = v(xdut.trim_q0)
 wrdata offset_rf.txt vi vq ti6 ti5 ti4 ti3 ti2 ti1 ti0 tq6 tq5 tq4 tq3 tq2 tq1 tq0
-destroy all
-
-* TEST MODE, NOMINAL RUNS ONLY
-if samples ne 0
-  quit
-end
-alterparam lo_emf = 0
-alterparam test_on = 1
-reset
-print before after read supply > offset_test.par
-save v(i_p) v(i_n) v(q_p) v(q_n) v(xdut.trim_i6) v(xdut.trim_i5) v(xdut.trim_i4) v(xdut.trim_i3)
-+ v(xdut.trim_i2) v(xdut.trim_i1) v(xdut.trim_i0) v(xdut.trim_q6) v(xdut.trim_q5) v(xdut.trim_q4)
-+ v(xdut.trim_q3) v(xdut.trim_q2) v(xdut.trim_q1) v(xdut.trim_q0)
-tran 100p $&tstop 0 200p
-linearize v(i_p) v(i_n) v(q_p) v(q_n) v(xdut.trim_i6) v(xdut.trim_i5) v(xdut.trim_i4) v(xdut.trim_i3)
-+ v(xdut.trim_i2) v(xdut.trim_i1) v(xdut.trim_i0) v(xdut.trim_q6) v(xdut.trim_q5) v(xdut.trim_q4)
-+ v(xdut.trim_q3) v(xdut.trim_q2) v(xdut.trim_q1) v(xdut.trim_q0)
-let vi = v(i_p) - v(i_n)
-let vq = v(q_p) - v(q_n)
-let ti6 = v(xdut.trim_i6)
-let ti5 = v(xdut.trim_i5)
-let ti4 = v(xdut.trim_i4)
-let ti3 = v(xdut.trim_i3)
-let ti2 = v(xdut.trim_i2)
-let ti1 = v(xdut.trim_i1)
-let ti0 = v(xdut.trim_i0)
-let tq6 = v(xdut.trim_q6)
-let tq5 = v(xdut.trim_q5)
-let tq4 = v(xdut.trim_q4)
-let tq3 = v(xdut.trim_q3)
-let tq2 = v(xdut.trim_q2)
-let tq1 = v(xdut.trim_q1)
-let tq0 = v(xdut.trim_q0)
-wrdata offset_test.txt vi vq ti6 ti5 ti4 ti3 ti2 ti1 ti0 tq6 tq5 tq4 tq3 tq2 tq1 tq0
 .endc
 .end

@@ -156,12 +156,18 @@ at a 37 ns and a 230 ns maximum step.
 
 Offset trim reach at ss_hot_lowrc
 ---------------------------------
-The 7-bit trim takes its unit current from the 10 uA reference mirrored from IBIAS. Its output step per
-code follows the mixer load resistance and the VGA gain, and spreads 1.68 times over the corners (0.54 mV
-at ss_hot_lowrc to 0.91 mV at ss_cold, ``offset_trim``). A 1.0 mV step and a 40 mV reach allow 1.59
-times, so the reach is 34.3 mV at ss_hot_lowrc while the step is 0.94 mV at ss_cold. The row is on the
-pending list. A reference that tracks the poly resistors (a current set by a voltage across the same poly)
-would take out most of the spread.
+The 7-bit trim first took its unit current from the 10 uA reference mirrored from IBIAS. Its output step
+per code follows the mixer load resistance and the VGA gain, and spread 1.68 times over the corners (0.54
+mV at ss_hot_lowrc to 0.91 mV at ss_cold, ``offset_trim``). A 1.0 mV step and a 40 mV reach allow 1.59
+times, so the reach was 34.3 mV at ss_hot_lowrc while the step was 0.94 mV at ss_cold.
+
+The sinks now mirror a beta multiplier of their own, whose current is n*UT*ln(8) over a string of 13
+copies of the mixer load resistor. The current follows the load poly, and its rise with temperature makes
+up for the VGA's gain falling when hot. The reach spreads 1.16 times and is 47.4 mV or more at every
+corner, with the largest step 0.86 mV at ss_hot (``signoff sim`` of ``offset_trim``, schematic). A first
+start-up device, one nMOS from the mirror to the core, let the core die in a slow supply ramp at ss_cold;
+the start-up senses the core current with a copy of its pMOS instead. Note that ``.op`` found the running
+state even with no start-up device, so only a ramp from zero shows that the reference starts.
 
 Calibration bench far slower than planned
 -----------------------------------------

@@ -44,17 +44,17 @@ def deck_text(deck, header, netlist=None, model=False, flo=None):
     return "\n".join([lines[0], *includes, body]) + "\n"
 
 
-def simulate(folder, deck, text, osdi=False):
+def simulate(folder, deck, text, osdi=False, log="run.log"):
     """Runs one deck in batch mode in its own folder; any error fails the fit."""
     folder.mkdir(parents=True, exist_ok=True)
-    init = ["set ngbehavior=hsa"] + ([f"osdi {OSDI}"] if osdi else [])
+    init = ["set ngbehavior=hsa", "set num_threads=1", "set norefvalue"] + ([f"osdi {OSDI}"] if osdi else [])
     (folder / ".spiceinit").write_text("\n".join(init) + "\n")
     name = Path(deck).name
     (folder / name).write_text(text)
     # the fixtures include each other through $ROOT, which ngspice reads from the environment
     result = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True,
                             env={**os.environ, "ROOT": str(ROOT)})
-    (folder / "run.log").write_text(result.stdout + result.stderr)
+    (folder / log).write_text(result.stdout + result.stderr)
     errors = [line for line in (result.stdout + result.stderr).splitlines() if line.lower().startswith("error")]
     if result.returncode != 0 or errors:
         raise MeasureError(f"{folder / name}: ngspice failed ({errors[:1] or result.returncode})")

@@ -68,18 +68,16 @@ def report_paths(result, before, after, code):
         report(f"{code}_{path}", result[path]["code"], "d")
 
 
-def main():
-    folder = run_dir()
+def rf_mode(folder):
     rf_table = read_table(folder / "offset_rf.txt")
     rf_values = read_params(folder / "offset_rf.par")
     rf = calibration(rf_table, rf_values)
     report_paths(rf, "offset_before", "residual", "code")
     report("residual_mv", 1e3 * max(abs(rf[path]["after"]) for path in PATHS))
 
-    # a mismatch sample runs the RF-mode calibration alone
+    # a mismatch sample runs the calibration alone
     if param(rf_values, "samples") != 0:
         return
-
     t = column(rf_table, "time")
     for state in (2, 1, 0):
         start = param(rf_values, f"state{state}") + 10e-9
@@ -87,11 +85,19 @@ def main():
             offset = window_mean(t, column(rf_table, "v" + path), start, param(rf_values, "read"))
             report(f"state{state}_offset_{path}_mv", 1e3 * offset)
 
-    test_table = read_table(folder / "offset_test.txt")
-    test_values = read_params(folder / "offset_test.par")
-    test = calibration(test_table, test_values)
+
+def test_mode(folder):
+    test = calibration(read_table(folder / "offset_test.txt"), read_params(folder / "offset_test.par"))
     report_paths(test, "test_before", "test_residual", "test_code")
     report("test_error_mv", 1e3 * max(calibration_error(test[path]["after"], test[path]["code"]) for path in PATHS))
+
+
+def main(arguments=None):
+    arguments = sys.argv[1:] if arguments is None else arguments
+    modes = {(): rf_mode, ("test",): test_mode}
+    if tuple(arguments) not in modes:
+        raise MeasureError(f"unknown arguments {' '.join(arguments)}")
+    modes[tuple(arguments)](run_dir())
 
 
 if __name__ == "__main__":

@@ -38,7 +38,7 @@ def sideband_gains(folder):
 
 def state_gains(folder):
     """RF-mode gain of codes 0 to 3, worse of I and Q, from the test-mode bench's first transient."""
-    gains, _ = rf_mode(read_table(folder / "test_mode_rf.txt"), read_params(folder / "test_mode.par"))
+    gains, _ = rf_mode(read_table(folder / "test_mode_rf.txt"), read_params(folder / "test_mode_rf.par"))
     return np.min(gains, axis=1)
 
 

@@ -1,9 +1,13 @@
 """Test-mode gain steps against RF-mode gain steps, test-mode gain, held gates, the sequencer's wrap and
 output offsets."""
 
+import os
 import sys
+from pathlib import Path
 
 import numpy as np
+
+from measure.model import BENCHES, deck_text, simulate
 
 from measure.waves import (MeasureError, column, db, param, read_params, read_table, report, rf_amplitude,
                            run_dir, tone)
@@ -124,11 +128,26 @@ def figures(rf, values, test):
     return result
 
 
+def run_benches(folder):
+    """The RF-mode deck on the analog channel and the test-mode deck on the whole top level, in one folder
+    with one header, so that a mismatch sample is the same channel in both."""
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise MeasureError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    for deck in ("test_mode_rf.sp", "test_mode.sp"):
+        simulate(folder, deck, deck_text(BENCHES / deck, header, netlist), log=f"{Path(deck).stem}.log")
+
+
+def measure(folder):
+    values = {**read_params(folder / "test_mode_rf.par"), **read_params(folder / "test_mode_test.par")}
+    return figures(read_table(folder / "test_mode_rf.txt"), values, read_table(folder / "test_mode_test.txt"))
+
+
 def main():
     folder = run_dir()
-    result = figures(read_table(folder / "test_mode_rf.txt"), read_params(folder / "test_mode.par"),
-                     read_table(folder / "test_mode_test.txt"))
-    for name, value in result:
+    run_benches(folder)
+    for name, value in measure(folder):
         report(name, value)
 
 

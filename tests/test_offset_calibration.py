@@ -95,10 +95,10 @@ def write_run(folder, table, values, name):
     (folder / f"offset_{name}.par").write_text("".join(f"{k} = {v:g}\n" for k, v in values.items()))
 
 
-def run_main(monkeypatch, capsys, folder):
+def run_main(monkeypatch, capsys, folder, arguments=()):
     from measure import offset_calibration
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    offset_calibration.main()
+    offset_calibration.main(list(arguments))
     figures = {}
     for line in capsys.readouterr().out.splitlines():
         name, _, value = line.partition(" = ")
@@ -112,22 +112,38 @@ def test_sample_run_reports_rf_mode_alone(tmp_path, monkeypatch, capsys):
     assert figures["residual_mv"] == pytest.approx(1.2, abs=0.05)
     assert figures["offset_before_q_mv"] == pytest.approx(-7, abs=0.05)
     assert (figures["code_i"], figures["code_q"]) == (70, 50)
+    assert "state0_offset_i_mv" not in figures
+
+
+def test_nominal_run_reports_the_other_states(tmp_path, monkeypatch, capsys):
+    values = dict(VALUES, samples=0, state2=130e-9, state1=150e-9, state0=170e-9)
+    write_run(tmp_path, table_with_codes(70, 50), values, "rf")
+    figures = run_main(monkeypatch, capsys, tmp_path)
+    assert figures["state0_offset_i_mv"] == pytest.approx(0.4, abs=0.05)
     assert "test_error_mv" not in figures
 
 
-def test_nominal_run_needs_the_test_mode_record(tmp_path, monkeypatch, capsys):
-    values = dict(VALUES, samples=0, state2=140e-9, state1=150e-9, state0=160e-9)
-    write_run(tmp_path, table_with_codes(70, 50), values, "rf")
-    with pytest.raises(MeasureError, match="offset_test.txt"):
+def test_nominal_run_needs_its_state_times(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path, table_with_codes(70, 50), dict(VALUES, samples=0), "rf")
+    with pytest.raises(MeasureError, match="state2"):
         run_main(monkeypatch, capsys, tmp_path)
 
 
-def test_nominal_run_reports_states_and_test_mode(tmp_path, monkeypatch, capsys):
-    values = dict(VALUES, samples=0, state2=130e-9, state1=150e-9, state0=170e-9)
-    write_run(tmp_path, table_with_codes(70, 50), values, "rf")
+def test_test_mode_run_needs_its_record(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path, table_with_codes(70, 50), dict(VALUES, samples=0), "rf")
+    with pytest.raises(MeasureError, match="offset_test.txt"):
+        run_main(monkeypatch, capsys, tmp_path, ["test"])
+
+
+def test_test_mode_run_counts_a_code_at_its_end_as_done(tmp_path, monkeypatch, capsys):
     write_run(tmp_path, table_with_codes(127, 3, offsets_after=(2e-3, -0.3e-3)), VALUES, "test")
-    figures = run_main(monkeypatch, capsys, tmp_path)
-    assert figures["state0_offset_i_mv"] == pytest.approx(0.4, abs=0.05)
+    figures = run_main(monkeypatch, capsys, tmp_path, ["test"])
     assert figures["test_code_i"] == 127
     # I sits at the end of its range with the residual beyond it, so only Q counts
     assert figures["test_error_mv"] == pytest.approx(0.3, abs=0.05)
+    assert "residual_mv" not in figures
+
+
+def test_unknown_arguments_fail(tmp_path, monkeypatch, capsys):
+    with pytest.raises(MeasureError):
+        run_main(monkeypatch, capsys, tmp_path, ["rf"])

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure.test_mode import figures, hold_level_pct, largest_step_error, main, state_amplitudes
+from measure.test_mode import figures, hold_level_pct, largest_step_error, main, measure, state_amplitudes
 from measure.waves import MeasureError
 from tests.cases.signals import times, write_params, write_table
 
@@ -201,21 +201,36 @@ def test_short_record_fails():
         figures(rf, TEST_VALUES, strobed_record())
 
 
-def test_main_reads_the_bench_files(tmp_path, monkeypatch, capsys):
+def test_measure_reads_the_bench_files(tmp_path):
     write_table(tmp_path / "test_mode_rf.txt", rf_record())
     write_table(tmp_path / "test_mode_test.txt", strobed_record(high=1.35))
-    write_params(tmp_path / "test_mode.par", TEST_VALUES)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    main()
-    printed = [line.split(" = ") for line in capsys.readouterr().out.splitlines()]
+    write_params(tmp_path / "test_mode_rf.par", VALUES)
+    write_params(tmp_path / "test_mode_test.par", {name: TEST_VALUES[name] for name in ("ftest", "w0", "w1", "w2", "w3", "w4")})
+    printed = measure(tmp_path)
     assert [name for name, _ in printed].count("gain_offset_db") == 2
-    assert float(dict(printed)["hold_level_pct"]) == pytest.approx(75.0, abs=1e-3)
+    assert dict(printed)["hold_level_pct"] == pytest.approx(75.0, abs=1e-3)
 
 
-def test_main_fails_on_a_garbled_parameter_file(tmp_path, monkeypatch):
+def test_measure_fails_on_a_garbled_parameter_file(tmp_path):
     write_table(tmp_path / "test_mode_rf.txt", rf_record())
     write_table(tmp_path / "test_mode_test.txt", strobed_record())
-    (tmp_path / "test_mode.par").write_text("flo = 2.45e9\nfif 2e7\n")
+    write_params(tmp_path / "test_mode_rf.par", VALUES)
+    (tmp_path / "test_mode_test.par").write_text("ftest = 1e6\nw0 4e-6\n")
+    with pytest.raises(MeasureError):
+        measure(tmp_path)
+
+
+def test_measure_fails_without_the_test_mode_record(tmp_path):
+    write_table(tmp_path / "test_mode_rf.txt", rf_record())
+    write_params(tmp_path / "test_mode_rf.par", VALUES)
+    write_params(tmp_path / "test_mode_test.par", {"ftest": 1e6})
+    with pytest.raises(MeasureError):
+        measure(tmp_path)
+
+
+def test_main_needs_the_signoff_header(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     with pytest.raises(MeasureError):
         main()
