@@ -132,10 +132,15 @@ schematic-png: netlists
 	    python3 -m measure.plots stamp build/schematic-png/$$cell.png doc/schematic_$$cell.png || exit 1; \
 	done
 
-# The datasheet's results table, from the values of the last make signoff
+# The datasheet's results and calibration tables and the README's headline table, from the values and
+# logs of the last make signoff. RUN names that run, for example
+# RUN="make signoff (.ci/run on a clean clone) on commit abc1234".
+RUN ?= make signoff on commit $(shell git rev-parse --short HEAD)
 datasheet-table:
-	python3 -m measure.datasheet $(CONFIG) build/signoff/downconverter/spec/values.csv \
-	    "make signoff on commit $$(git rev-parse --short HEAD)" > doc/datasheet_results.rst
+	python3 -m measure.datasheet $(CONFIG) build/signoff/downconverter/spec/values.csv "$(RUN)" \
+	    > doc/datasheet_results.rst
+	python3 -m measure.datasheet --readme README.md $(CONFIG) build/signoff/downconverter/spec/values.csv "$(RUN)"
+	python3 -m measure.datasheet --calibration build/signoff/downconverter/spec "$(RUN)" > doc/datasheet_calibration.rst
 
 clean:
 	rm -rf build

@@ -12,11 +12,9 @@ downconverter: DC-offset calibration of I and Q in RF mode
 .include $ROOT/benches/top.inc
 
 * KLU halves the run time of this transient; it breaks only .noise, which this bench does not run.
-* trtol=20 and a 40 ps step cut it from 27 to 12 minutes at tt and moved the offsets by 0.15 mV or less
-* and the residuals by 0.03 mV or less. Bypass must stay off: it moved the test-mode step error from 0.07
-* to 0.38 dB on the test-mode bench.
+* The solver keeps its other defaults. trtol=20 with a 40 ps step took tt from 27 to 12 minutes but made
+* ff_cold slower than its 48 minutes, and bypass moved the test-mode bench's step error from 0.07 to 0.38 dB.
 .option klu
-.option trtol=20
 
 .param flo=2.45e9 edge=1n high=20n period=90n first=70n read=20n
 .param cal_on={first-8n} cal_off={first+6*period+high+10n}
@@ -72,9 +70,9 @@ save v(i_p) v(i_n) v(q_p) v(q_n) v(xdut.trim_i6) v(xdut.trim_i5) v(xdut.trim_i4)
 + v(xdut.trim_i2) v(xdut.trim_i1) v(xdut.trim_i0) v(xdut.trim_q6) v(xdut.trim_q5) v(xdut.trim_q4)
 + v(xdut.trim_q3) v(xdut.trim_q2) v(xdut.trim_q1) v(xdut.trim_q0)
 if samples eq 0
-  tran 10p $&tstop 0 40p
+  tran 10p $&tstop 0 20p
 else
-  tran 10p $&rf_stop 0 40p
+  tran 10p $&rf_stop 0 20p
 end
 linearize v(i_p) v(i_n) v(q_p) v(q_n) v(xdut.trim_i6) v(xdut.trim_i5) v(xdut.trim_i4) v(xdut.trim_i3)
 + v(xdut.trim_i2) v(xdut.trim_i1) v(xdut.trim_i0) v(xdut.trim_q6) v(xdut.trim_q5) v(xdut.trim_q4)

@@ -184,8 +184,11 @@ DC-offset calibration
 
 The outputs are DC-coupled into the converters, so the channel's own offset (mixer loads, VGA pairs and LO
 self-mixing) reaches their thresholds. Each channel has a 7-bit current trim at its VGA input: every bit
-steers a binary-weighted sink from the 10 uA reference to one side of the mixer load, and a higher code
-moves OUT_P - OUT_N down. The code's middle lies between 63 and 64, so the trim reaches either sign by
+steers a binary-weighted sink to one side of the mixer load, and a higher code moves OUT_P - OUT_N down.
+The sinks mirror a beta multiplier of their own, whose current is n*UT*ln(8) across 13 copies of the mixer
+load resistor. Its current follows the load poly, which sets the step's size at the input, and rises with
+temperature, which makes up for the VGA's gain falling when hot. The comparator's preamplifier keeps the
+10 uA reference from the bias block. The code's middle lies between 63 and 64, so the trim reaches either sign by
 half a step less than 64 steps. A comparator reads the sign of each channel's output offset through an RC
 low-pass (12 to 16 MHz) that keeps its input off the outputs and removes the LO ripple, a cascoded
 preamplifier with a gain near 11, and a StrongARM latch clocked by STROBE.
@@ -231,56 +234,7 @@ change and after a large temperature change.
    * - static current of one channel's trim, comparator and reference
      - 77 to 81 uA
 
-The trim's reach falls short of 40 mV at ss_hot_lowrc, where the VGA's gain and the mixer load are
-lowest; the row is on the pending list.
-
-.. list-table:: Calibration of the whole channel in state 3, logic at transistor level, ``offset_calibration``
-   in this release's CI run on commit 907d5e3 (schematic blocks, lo_quadrature and the routed cells
-   extracted with capacitance only). Offsets in mV, I / Q.
-   :header-rows: 1
-
-   * - Corner
-     - RF mode, before
-     - RF mode, after
-     - Codes
-     - States 2, 1, 0 after
-     - Test mode, before
-     - Test mode, after
-   * - tt
-     - -0.32 / -0.29
-     - 0.31 / 0.31
-     - 63 / 63
-     - 0.14, 0.08, 0.04 / 0.19, 0.10, 0.06
-     - -0.31 / -0.31
-     - 0.30 / 0.30
-   * - ss_cold
-     - -0.24 / -0.51
-     - 0.14 / 0.56
-     - 63 / 63
-     - 0.07, 0.18, 0.10 / 0.27, 0.11, 0.06
-     - -0.47 / -0.47
-     - 0.45 / 0.45
-   * - ss_hot
-     - -0.41 / -0.35
-     - 0.37 / 0.42
-     - 63 / 63
-     - 0.19, 0.10, 0.06 / 0.22, 0.12, 0.07
-     - -0.40 / -0.40
-     - 0.38 / 0.38
-   * - ss_hot_lowrc
-     - -0.28 / -0.25
-     - 0.25 / 0.27
-     - 63 / 63
-     - 0.14, 0.08, 0.04 / 0.16, 0.08, 0.04
-     - -0.27 / -0.27
-     - 0.27 / 0.27
-   * - ff_cold
-     - -0.27 / -0.12
-     - 0.18 / 0.20
-     - 63 / 63
-     - 0.10, 0.06, 0.03 / 0.13, 0.07, 0.02
-     - -0.21 / -0.21
-     - 0.20 / 0.20
+.. include:: datasheet_calibration.rst
 
 Without mismatch the channel's offset is a few tenths of a millivolt at every corner, so these runs show
 that the search settles on the code nearest the null, within half a step, but do not exercise its range.

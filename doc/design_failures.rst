@@ -172,9 +172,13 @@ state even with no start-up device, so only a ramp from zero shows that the refe
 Calibration bench far slower than planned
 -----------------------------------------
 The plan gave the whole-channel calibration about 400 ns and a minute or two of CPU a run. One run with
-the LO running and the logic at transistor level, 760 ns long, took 37 minutes at tt with KLU on a loaded
-machine. Bypass, trtol=20 and a 40 ps step brought it to 14 minutes but moved the test-mode offset by
-1 mV, so the bench keeps KLU alone. For the first 30 ns the same deck took 60 s with the routed logic and 6.9 s with
-its outputs held by sources: the logic's cell transistors take about 88% of every time point, although
-they are idle. The RF benches therefore run the analog channel with its codes held by sources, and the
-calibration's 20 mismatch samples run outside CI.
+the LO running and the logic at transistor level, 760 ns long, took 27 minutes of one core at tt with KLU.
+For the first 40 ns of the test-mode bench's RF half the top level took 67.9 s (45.6 s with bypass) and
+7.7 s with the logic's outputs held by sources: the logic's cell transistors take about 89% of every time
+point, although they are idle. Bypass does not help enough and is not safe: it moved the test-mode step error
+from 0.07 to 0.38 dB. trtol=20 with a 40 ps step moved the RF calibration's offsets by 0.15 mV or less and took
+tt from 27 to 12 minutes, but ff_cold, which needs about 10 ps a time point for the fastest LO edges and
+takes 48 minutes with the default settings, ran slower still with them, so the bench keeps the defaults.
+The RF calibration at ff_cold is therefore the longest run of CI. The RF benches run the analog channel with its codes held by sources, the test-mode bench runs
+its RF half on the channel and only its test-mode half on the top level, the test-mode calibration has a
+bench of its own at tt, and the calibration's 20 mismatch samples run outside CI.

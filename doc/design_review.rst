@@ -312,7 +312,8 @@ runs of this release's schematics during the work; the rows named come from this
      - The flow's final netlist is written as SPICE on the kit's cells with ``write_spice``, checked
        instance by instance against the kit's pin order, and simulated by every bench that has the logic;
        the Icarus benches run on the RTL and on that netlist.
-     - ``sequencer``, ``sequencer_pins``, ``test_mode`` and ``offset_calibration``.
+     - ``sequencer``, ``sequencer_pins``, ``offset_calibration``, ``offset_calibration_test`` and the
+       test-mode deck of ``test_mode``.
    * - R32
      - State 3 read near compression in test mode at ff, 1.98 V, -40 C, high passives.
      - medium
@@ -338,7 +339,7 @@ runs of this release's schematics during the work; the rows named come from this
    * - R39
      - The residual budget did not close.
      - high
-     - The code's middle sits half a step off mid-scale, the step is at most 1.0 mV (0.94 mV at ss_cold),
+     - The code's middle sits half a step off mid-scale, the step is at most 1.0 mV (0.86 mV at ss_hot),
        the comparator's offset is 0.39 mV sigma over 20 samples, and its noise referred to its input
        (88 to 135 uV rms) is printed.
      - rows ``trim_step``, ``comparator_offset``; the 20-sample residual row runs outside CI
@@ -346,23 +347,32 @@ runs of this release's schematics during the work; the rows named come from this
    * - R40
      - A 6-bit trim could not give the range and step together at every corner.
      - medium
-     - 7-bit signed trim at the VGA input. Its step still spreads 1.68 times over the corners with the
-       mixer load and the VGA gain, and its reach at ss_hot_lowrc is 34.3 mV against 40 mV.
-     - row ``trim_range``, on the pending list.
+     - 7-bit signed trim at the VGA input. With a reference mirrored from IBIAS its step spread 1.68
+       times over the corners and its reach at ss_hot_lowrc was 34.3 mV. The sinks now mirror a beta
+       multiplier whose current is n*UT*ln(8) over copies of the mixer load resistor, which tracks the
+       load poly and the VGA's gain over temperature: reach 47.4 mV or more, step 0.86 mV or less
+       (``signoff sim`` of ``offset_trim``).
+     - rows ``trim_range`` and ``trim_step`` at every corner.
    * - R41
      - Nothing on the production tester exercised the calibration.
      - medium
      - With TEST at 1, CAL runs the calibration against the test-mode offset; the bench reads the output
        DC before and after.
-     - row ``offset_residual_test_mode`` at tt, and the planted fault with the comparator's low-pass
-       wired to the opposite outputs, which that row catches.
+     - row ``offset_residual_test_mode`` at tt on its own bench, ``offset_calibration_test``, and the
+       planted fault with the comparator's low-pass wired to the opposite outputs, which that row
+       catches.
    * - R42
      - The calibration bench would add about 25 whole-channel runs with the LO running.
      - medium
      - The plan's 30 CPU-minutes was about ten times short: the routed logic's cell transistors take
-       about 88% of every time point (6.9 s without them against 60 s with them for the first 30 ns), and
-       one calibration takes about 37 minutes at typical with KLU on a loaded machine. The RF benches now run the analog channel
-       with its codes held by sources, since the logic holds them still; the logic at transistor level
-       stays in ``test_mode``, ``sequencer_pins`` and ``offset_calibration``. The 20 mismatch samples run
-       outside CI.
+       about 89% of every time point even while idle (7.7 s without them against 67.9 s with them for the
+       first 40 ns of the test-mode bench's RF half, and bypass, which would skip them, cut that only to
+       45.6 s and moved the bench's step error from 0.07 to 0.38 dB). The RF benches run the analog channel with its codes held by
+       sources, since the logic holds them still. ``test_mode`` runs its RF half on the analog channel and
+       its test-mode half on the whole top level, under one header, so that a mismatch sample draws the
+       same channel in both (the two decks gave equal operating-point offsets to every digit, and the
+       RF half moved the step error by 0.012 dB and the offsets by 0.06 mV at tt against the whole top
+       level). The test-mode calibration has its own bench at tt. The RF calibration keeps the solver's
+       defaults and takes about 48 minutes of one core at ff_cold, the longest run of CI. The 20 mismatch
+       samples of the RF calibration run outside CI.
      - CI wall time, recorded in the README.

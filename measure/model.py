@@ -45,9 +45,12 @@ def deck_text(deck, header, netlist=None, model=False, flo=None):
 
 
 def simulate(folder, deck, text, osdi=False, log="run.log"):
-    """Runs one deck in batch mode in its own folder; any error fails the fit."""
+    """Runs one deck in batch mode in its own folder, with signoff's own settings; any error fails the fit.
+    The kit's model checks stay off, as signoff has them, because some bins of the cells' hvt pfet stop
+    a transient at the ss corners."""
     folder.mkdir(parents=True, exist_ok=True)
-    init = ["set ngbehavior=hsa", "set num_threads=1", "set norefvalue"] + ([f"osdi {OSDI}"] if osdi else [])
+    init = (["set ngbehavior=hsa", "set num_threads=1", "set norefvalue", "set ng_nomodcheck", "set numdgt=10"]
+            + ([f"osdi {OSDI}"] if osdi else []))
     (folder / ".spiceinit").write_text("\n".join(init) + "\n")
     name = Path(deck).name
     (folder / name).write_text(text)

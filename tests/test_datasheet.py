@@ -1,6 +1,7 @@
 import pytest
 
-from measure.datasheet import limit_text, read_values, table_text, worst
+from measure.datasheet import (HEADLINE_END, HEADLINE_START, binding, headline_text, limit_text, read_values, splice,
+                               table_text, worst)
 from measure.waves import MeasureError
 
 
@@ -48,3 +49,86 @@ def test_row_without_a_value_fails(tmp_path):
     path = write(tmp_path, "row,where,value,unit,netlist\nother,tt,1,dB,schematic\n")
     with pytest.raises(MeasureError):
         table_text(config, path, "a run")
+
+
+@pytest.mark.parametrize("found", [{"tt": [1.0], "ss_hot": [2.5]}, {"tt": [2.5], "ss_hot": [1.0]}])
+def test_binding_value_names_its_corner(found):
+    corner = "ss_hot" if found["ss_hot"] == [2.5] else "tt"
+    assert binding({"name": "x", "max": 3}, found) == f"2.5 ({corner})"
+    low_corner = "tt" if corner == "ss_hot" else "ss_hot"
+    assert binding({"name": "x", "min": 0}, found) == f"1 ({low_corner})"
+
+
+def test_binding_span_and_missing_corner():
+    assert binding({"name": "x", "min": 170, "max": 380}, {"ss_hot": [184.7], "ff_cold": [359.4]}) == \
+        "184.7 (ss_hot) to 359.4 (ff_cold)"
+    with pytest.raises(MeasureError):
+        binding({"name": "x", "max": 1}, {"ff_hot_lowv_lowrc": [0.5]})
+
+
+def test_splice_replaces_the_one_block():
+    text = f"intro\n{HEADLINE_START}\nold\n{HEADLINE_END}\nafter\n"
+    assert splice(text, "NEW") == "intro\nNEW\nafter\n"
+    with pytest.raises(MeasureError):
+        splice("no block here", "NEW")
+    with pytest.raises(MeasureError):
+        splice(text + text, "NEW")
+
+
+def test_headline_needs_every_row(tmp_path):
+    config = tmp_path / "config.toml"
+    config.write_text('[[spec]]\nname = "conversion_gain"\nabout = "Gain"\nfigure = "conversion.gain_db"\nmin = 18\n')
+    path = write(tmp_path, "row,where,value,unit,netlist\nconversion_gain,tt,30,dB,schematic\n")
+    with pytest.raises(MeasureError):
+        headline_text(config, path, "a run")
+
+
+def test_headline_row_reads_the_binding_corner(tmp_path, monkeypatch):
+    from measure import datasheet
+    monkeypatch.setattr(datasheet, "HEADLINE", ("conversion_gain",))
+    config = tmp_path / "config.toml"
+    config.write_text('[[spec]]\nname = "conversion_gain"\nabout = "Gain"\nfigure = "conversion.gain_db"\n'
+                      'min = 18\nunit = "dB"\n')
+    path = write(tmp_path, "row,where,value,unit,netlist\nconversion_gain,tt,30.97,dB,schematic\n"
+                           "conversion_gain,ss_hot_lowrc,24.35,dB,schematic\n")
+    lines = datasheet.headline_text(config, path, "a run").splitlines()
+    assert lines[0] == HEADLINE_START and lines[-1] == HEADLINE_END
+    assert "| Gain | at least 18 dB | 24.35 (ss_hot_lowrc) |" in lines
+
+
+def write_calibration(spec_dir, corners=("tt", "ss_cold", "ss_hot", "ss_hot_lowrc", "ff_cold"), drop=None):
+    rf = {"offset_before_i_mv": -7.25, "offset_before_q_mv": 3.5, "residual_i_mv": 0.31, "residual_q_mv": -0.2,
+          "code_i": 80, "code_q": 55}
+    rf.update({f"state{state}_offset_{path}_mv": state / 10 + (path == "q") for state in (2, 1, 0) for path in "iq"})
+    rf.pop(drop, None)
+    for corner in corners:
+        folder = spec_dir / "offset_calibration" / corner
+        folder.mkdir(parents=True)
+        (folder / "post.log").write_text("".join(f"{name} = {value}\n" for name, value in rf.items()))
+    folder = spec_dir / "offset_calibration_test" / "tt"
+    folder.mkdir(parents=True)
+    test = {"test_before_i_mv": 1.0, "test_before_q_mv": 2.0, "test_residual_i_mv": 0.1, "test_residual_q_mv": 0.2,
+            "test_code_i": 60, "test_code_q": 70}
+    (folder / "post.log").write_text("".join(f"{name} = {value}\n" for name, value in test.items()))
+
+
+def test_calibration_table_rows(tmp_path):
+    from measure.datasheet import calibration_text
+    write_calibration(tmp_path)
+    lines = calibration_text(tmp_path, "a run").splitlines()
+    tt = lines.index("   * - tt")
+    assert lines[tt + 1:tt + 8] == ["     - -7.25 / 3.50", "     - 0.31 / -0.20", "     - 80 / 55",
+                                    "     - 0.20, 0.10, 0.00 / 1.20, 1.10, 1.00", "     - 1.00 / 2.00",
+                                    "     - 0.10 / 0.20", "     - 60 / 70"]
+    cold = lines.index("   * - ss_cold")
+    assert lines[cold + 5:cold + 8] == ["     - "] * 3
+
+
+def test_calibration_table_needs_every_corner_and_value(tmp_path):
+    from measure.datasheet import calibration_text
+    write_calibration(tmp_path / "short", corners=("tt",))
+    with pytest.raises(MeasureError):
+        calibration_text(tmp_path / "short", "a run")
+    write_calibration(tmp_path / "garbled", drop="code_q")
+    with pytest.raises(MeasureError):
+        calibration_text(tmp_path / "garbled", "a run")
