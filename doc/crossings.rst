@@ -4,8 +4,8 @@ Crossings
 Each block's shortest benches were run once at the crossings that the specification's supply, temperature
 and process ranges allow but no locked corner holds. ``make crossings`` runs them through
 ``benches/crossings.toml``, which adds these corners to the channel's configuration. The lo_quadrature is
-its extracted layout, and the other blocks are schematics. The figures below are from that run on this
-release.
+its extracted layout, and the other blocks are schematics. The figures below are from that run on the
+second release (commit 861ef42); the logic and the calibration of the fourth release follow at the end.
 
 .. list-table::
    :header-rows: 1
