@@ -22,5 +22,6 @@ Rtq2 trim_low tq2 500
 Rtq1 trim_low tq1 500
 Rtq0 trim_low tq0 500
 
+* RESET_N at VDD: the comparators' power-up clear is released, and nothing here reads them
 xdut rf_in lo_p lo_n ibias test gain1 gain0 ti6 ti5 ti4 ti3 ti2 ti1 ti0 tq6 tq5 tq4 tq3 tq2 tq1 tq0
-+ strobe comp_i comp_q i_p i_n q_p q_n vdd 0 channel
++ strobe vdd comp_i comp_q i_p i_n q_p q_n vdd 0 channel

@@ -52,8 +52,9 @@ Rtq2 low_src tq2 500
 Rtq1 low_src tq1 500
 Rtq0 low_src tq0 500
 
+* RESET_N at VDD: the comparators' power-up clear is released, and nothing here reads them
 xdut rf_in lo_p lo_n ibias test code1 code0 ti6 ti5 ti4 ti3 ti2 ti1 ti0 tq6 tq5 tq4 tq3 tq2 tq1 tq0
-+ clk comp_i comp_q i_p i_n q_p q_n vdd 0 channel
++ clk vdd comp_i comp_q i_p i_n q_p q_n vdd 0 channel
 
 * OUTPUT LOADS
 Rload_i i_p i_n 100

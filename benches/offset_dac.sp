@@ -8,6 +8,7 @@ downconverter: offset trim cell alone, comparator offset, load, low-pass, settli
 * (20 ns high, 70 ns low): each decision is made 0.5 mV beyond that threshold, alternately of each sign, and
 * a 32 mV step at a falling edge is read at the preamplifier input 70 ns later against its value two periods
 * later, in the same phase of the strobe.
+* RESET_N clears the decision latch: COMP is read at power-up and after a clear from the high state.
 * Noise is .noise from the outputs to the latch inputs with the latch in reset (the outputs' own 75 ohm
 * noiseless), integrated from 10 kHz to 10 GHz and divided by the preamplifier's gain at 1 MHz. The latch
 * samples the preamplifier outputs, so their whole band counts; the latch's own noise during its decision
@@ -50,6 +51,10 @@ xclkin clk_in 0 0 vdd vdd clk_b sky130_fd_sc_hd__clkinv_1
 xclkout clk_b 0 0 vdd vdd clk sky130_fd_sc_hd__clkinv_1
 Cwclk clk 0 20f
 
+* RESET_N: low for the operating point, released at 2 ns
+Vreset reset_src 0 pwl(0 0 2n 0 2.2n {vdd})
+Rreset reset_src reset_n 500
+
 * TRIM CODE 64
 Vd6 d6_src 0 {vdd}
 Rd6 d6_src d6 500
@@ -66,7 +71,7 @@ Rd1 d1_src d1 500
 Vd0 d0_src 0 0
 Rd0 d0_src d0 500
 
-xdut in_p in_n pin_p pin_n clk d6 d5 d4 d3 d2 d1 d0 comp ib_pin vdd_cell 0 offset_dac
+xdut in_p in_n pin_p pin_n clk reset_n d6 d5 d4 d3 d2 d1 d0 comp ib_pin vdd_cell 0 offset_dac
 
 * DECISION LOAD
 xload comp 0 0 vdd vdd comp_load sky130_fd_sc_hd__clkinv_1
@@ -182,5 +187,30 @@ let cell_current = i(vloadp) + i(vloadn) + i(vref) + i(vcell)
 meas tran dac_current avg cell_current from=500n to=519n
 let dac_current_ua = 1e6 * dac_current
 echo "dac_current_ua = $&dac_current_ua"
+
+* POWER-UP CLEAR: COMP from the operating point with RESET_N low, then set high by one strobe 2 mV above
+* the threshold, then cleared by RESET_N low again with the strobe idle
+let clear_p = ($threshold + 2m) / 2
+let clear_n = -clear_p
+alter @vdp[pwl] = [ 0 $&clear_p 1 $&clear_p ]
+alter @vdn[pwl] = [ 0 $&clear_n 1 $&clear_n ]
+alter @vclk[pulse] = [ 0 $&supply 5n 0.2n 0.2n 9.8n 1u ]
+alter @vreset[pwl] = [ 0 0 2n 0 2.2n $&supply 30n $&supply 30.2n 0 ]
+tran 0.02n 45n
+meas tran comp_power_up find v(comp) at=1.9n
+meas tran comp_set find v(comp) at=29n
+meas tran comp_cleared find v(comp) at=44n
+if comp_set < supply / 2
+  echo "the strobe before the clear left COMP low, so the clear is not tested"
+  quit 1
+end
+let clear_mv = 1e3 * abs(comp_power_up)
+if abs(comp_cleared) > abs(comp_power_up)
+  let clear_mv = 1e3 * abs(comp_cleared)
+end
+echo "comp_power_up_v = $&comp_power_up"
+echo "comp_set_v = $&comp_set"
+echo "comp_cleared_v = $&comp_cleared"
+echo "comp_clear_mv = $&clear_mv"
 .endc
 .end

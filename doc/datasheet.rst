@@ -47,7 +47,8 @@ Ports
        with CAL at 1, each strobe runs one step of the offset calibration
    * - RESET_N
      - input
-     - 0 clears the sequencer's count to 0 and sets both trim codes to mid-scale (64), asynchronously
+     - 0 clears the sequencer's count to 0, sets both trim codes to mid-scale (64) and clears both
+       comparators' decisions to 0, asynchronously
    * - CAL
      - input
      - 1 runs the DC-offset calibration on the strobes, 0 holds the trim codes
@@ -191,7 +192,9 @@ temperature, which makes up for the VGA's gain falling when hot. The comparator'
 10 uA reference from the bias block. The code's middle lies between 63 and 64, so the trim reaches either sign by
 half a step less than 64 steps. A comparator reads the sign of each channel's output offset through an RC
 low-pass (12 to 16 MHz) that keeps its input off the outputs and removes the LO ripple, a cascoded
-preamplifier with a gain near 11, and a StrongARM latch clocked by STROBE.
+preamplifier with a gain near 11, and a StrongARM latch clocked by STROBE. RESET_N low clears the decision
+latch behind it, so COMP starts at 0 from power-up instead of at the latch's mid-rail balance point
+(``comparator_clear`` in the results table).
 
 The search runs in the sequencer's module. On each rising STROBE with CAL at 1 the comparators latch, and
 on the falling edge the logic keeps or clears the bit under test and sets the next one, most significant

@@ -182,3 +182,13 @@ takes 48 minutes with the default settings, ran slower still with them, so the b
 The RF calibration at ff_cold is therefore the longest run of CI. The RF benches run the analog channel with its codes held by sources, the test-mode bench runs
 its RF half on the channel and only its test-mode half on the top level, the test-mode calibration has a
 bench of its own at tt, and the calibration's 20 mismatch samples run outside CI.
+
+Comparator decision undefined at power-up
+-----------------------------------------
+The comparator's decision latch is a cross-coupled NOR pair with no reset. It holds between strobes, as
+the search needs, but the operating point put q and qb near 0.9 V at tt with equal inputs, so COMP stood
+at mid-rail into the logic's input until the first strobe: a crossover current in the cell, and an unknown
+in every run that starts from the operating point. A 2 um pMOS on qb now takes RESET_N, so RESET_N low
+clears COMP to 0 from power-up and from a set decision (``comparator_clear``, microvolts at tt in
+``signoff sim`` of ``offset_dac``, schematic). It is off while RESET_N is high and changes neither the
+decision time (2.86 ns) nor the offset at tt.

@@ -5,7 +5,7 @@
 .subckt channel RF_IN LO_P LO_N IBIAS TEST CODE1 CODE0
 + TRIM_I6 TRIM_I5 TRIM_I4 TRIM_I3 TRIM_I2 TRIM_I1 TRIM_I0
 + TRIM_Q6 TRIM_Q5 TRIM_Q4 TRIM_Q3 TRIM_Q2 TRIM_Q1 TRIM_Q0
-+ CLK COMP_I COMP_Q I_P I_N Q_P Q_N VDD VSS
++ CLK RESET_N COMP_I COMP_Q I_P I_N Q_P Q_N VDD VSS
 
 * BIAS
 xbias IBIAS ib_bal ib_mixi ib_mixq ib_vgai ib_vgaq ib_daci ib_dacq VDD VSS bias
@@ -24,9 +24,9 @@ xvgai mix_i_p mix_i_n I_P I_N CODE1 CODE0 ib_vgai VDD VSS vga
 xvgaq mix_q_p mix_q_n Q_P Q_N CODE1 CODE0 ib_vgaq VDD VSS vga
 
 * OFFSET TRIM AND COMPARATORS
-xdaci mix_i_p mix_i_n I_P I_N CLK TRIM_I6 TRIM_I5 TRIM_I4 TRIM_I3 TRIM_I2 TRIM_I1 TRIM_I0 COMP_I ib_daci VDD VSS
+xdaci mix_i_p mix_i_n I_P I_N CLK RESET_N TRIM_I6 TRIM_I5 TRIM_I4 TRIM_I3 TRIM_I2 TRIM_I1 TRIM_I0 COMP_I ib_daci VDD VSS
 + offset_dac
-xdacq mix_q_p mix_q_n Q_P Q_N CLK TRIM_Q6 TRIM_Q5 TRIM_Q4 TRIM_Q3 TRIM_Q2 TRIM_Q1 TRIM_Q0 COMP_Q ib_dacq VDD VSS
+xdacq mix_q_p mix_q_n Q_P Q_N CLK RESET_N TRIM_Q6 TRIM_Q5 TRIM_Q4 TRIM_Q3 TRIM_Q2 TRIM_Q1 TRIM_Q0 COMP_Q ib_dacq VDD VSS
 + offset_dac
 
 * WIRE ESTIMATES
@@ -73,7 +73,7 @@ cwclk CLK VSS 20f
 xanalog RF_IN LO_P LO_N IBIAS TEST code1 code0
 + trim_i6 trim_i5 trim_i4 trim_i3 trim_i2 trim_i1 trim_i0
 + trim_q6 trim_q5 trim_q4 trim_q3 trim_q2 trim_q1 trim_q0
-+ strobe_in comp_i comp_q I_P I_N Q_P Q_N VDD VSS channel
++ strobe_in reset_in comp_i comp_q I_P I_N Q_P Q_N VDD VSS channel
 
 * LOGIC PINS
 * TEST and CAL only select and enable, but they enter through Schmitt triggers too, so that a tester's

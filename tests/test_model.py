@@ -136,7 +136,7 @@ MODEL_DECK = """model known answer
 .param flo=2.45e9 fif=20e6 emf=2e-3
 Vrf src 0 sin(0 {emf} {flo+fif})
 Rrf src rf_in 50
-xdut rf_in 0 0 ibias 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 comp_i comp_q i_p i_n q_p q_n 0 0 channel
+xdut rf_in 0 0 ibias 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 comp_i comp_q i_p i_n q_p q_n 0 0 channel
 Rli i_p i_n 100
 Rlq q_p q_n 100
 .control

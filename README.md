@@ -122,6 +122,6 @@ Other targets, outside CI:
 | GAIN1, GAIN0 | input | gain code in RF mode, 3 is the highest gain |
 | TEST | input | 1 holds LOI_P and LOQ_P high and LOI_N and LOQ_N low, and hands the gain code to the sequencer |
 | STROBE | input | in test mode with CAL at 0 each rising edge steps the gain code by one, 3 wraps to 0; with CAL at 1 each strobe is one step of the offset calibration. Schmitt-trigger input, 1 us edges or faster |
-| RESET_N | input | 0 clears the sequencer's count to 0 and sets both trim codes to mid-scale. Schmitt-trigger input |
+| RESET_N | input | 0 clears the sequencer's count to 0, sets both trim codes to mid-scale and clears both comparators' decisions. Schmitt-trigger input |
 | CAL | input | 1 runs the offset calibration on the strobes, 0 holds the trim codes |
 | I_P, I_N, Q_P, Q_N | output | baseband, DC-coupled, for 100 ohm differential and 1 pF per side |
