@@ -135,12 +135,15 @@ schematic-png: netlists
 # The datasheet's results and calibration tables and the README's headline table, from the values and
 # logs of the last make signoff. RUN names that run, for example
 # RUN="make signoff (.ci/run on a clean clone) on commit abc1234".
+# PARTIAL=--partial prints what a run that did not judge every row left without a value as "no value in
+# this run"; without it any missing value fails the target.
 RUN ?= make signoff on commit $(shell git rev-parse --short HEAD)
+PARTIAL ?=
 datasheet-table:
-	python3 -m measure.datasheet $(CONFIG) build/signoff/downconverter/spec/values.csv "$(RUN)" \
+	python3 -m measure.datasheet $(PARTIAL) $(CONFIG) build/signoff/downconverter/spec/values.csv "$(RUN)" \
 	    > doc/datasheet_results.rst
-	python3 -m measure.datasheet --readme README.md $(CONFIG) build/signoff/downconverter/spec/values.csv "$(RUN)"
-	python3 -m measure.datasheet --calibration build/signoff/downconverter/spec "$(RUN)" > doc/datasheet_calibration.rst
+	python3 -m measure.datasheet $(PARTIAL) --readme README.md $(CONFIG) build/signoff/downconverter/spec/values.csv "$(RUN)"
+	python3 -m measure.datasheet $(PARTIAL) --calibration build/signoff/downconverter/spec "$(RUN)" > doc/datasheet_calibration.rst
 
 clean:
 	rm -rf build

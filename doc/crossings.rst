@@ -146,3 +146,44 @@ degrees, against the 3 degree limit. On the schematic the same crossing had give
 the layout adds about 0.34 degrees there, and the 2 degrees planned before layout holds with it.
 
 The whole target took 7.6 minutes on 8 cores (``make crossings``, 457 s).
+
+Logic pins and calibration of the fourth release
+------------------------------------------------
+
+``signoff sim`` of ``benches/crossings.toml`` with ``schmitt``, ``sequencer_pins`` and
+``offset_calibration`` at the five crossings, on commit 4450a86 (``build/crossings/logic``), the Schmitt
+trigger a schematic and the logic the routed netlist on the kit's cell transistors:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (limit)
+     - ss_cold_lowrc
+     - ff_hot_lowv_lowrc
+     - ff_hot_lowv_highrc
+     - ff_cold_highrc
+     - ss_hot_highv_lowrc
+   * - Schmitt hysteresis, % of VDD (10 or more)
+     - 45.3
+     - 30.9
+     - 30.9
+     - 35.9
+     - 33.5
+   * - Schmitt output edge, ns (0.5 or less)
+     - 0.335
+     - 0.237
+     - 0.237
+     - 0.189
+     - 0.232
+   * - Sequence errors, four strobes with 1 us edges through 500 ohm (0)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Code defined after TEST toggled inside a strobe (1)
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1

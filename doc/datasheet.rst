@@ -89,8 +89,9 @@ Results
 -------
 
 The table comes from ``make signoff`` on the commit that it names, which runs ``signoff run`` on
-``signoff/downconverter.toml`` and ``signoff/lo_quadrature.toml``; here it is this release's CI run on a
-clean clone of commit 907d5e3, which ended in SIGNOFF OPEN with trim_range the one open row. The prose
+``signoff/downconverter.toml`` and ``signoff/lo_quadrature.toml``; here it is the CI run on a clean clone
+of commit 8047eb5, which ended in SIGNOFF FAIL because the RF-mode calibration at tt and ff_cold passed its
+90-minute time-out, so the residual row has no value there (the README says more). The prose
 figures below that name no run are still the third release's (commit d922e0c). In the channel configuration the
 balun, mixers, VGAs, bias, trims, comparators and Schmitt triggers are schematics with junction areas and
 estimated wire loads, lo_quadrature is its drawn layout extracted with capacitance only, and the logic is
@@ -177,8 +178,8 @@ which also checks the codes found against a comparator model for offsets beyond 
 near zero and of each sign, and its reset test run in Icarus on the RTL and on the routed netlist with 0
 failures and 0 unknown outputs. The stock OpenROAD flow for sky130_fd_sc_hd routes it with no violation,
 with 3.559 ns of setup slack and 0.165 ns of hold slack at the slow and fast corners with a 5% derate, the
-inputs given the tester's transition (``sequencer`` and ``sequencer_flow`` in this release's CI run on
-commit 907d5e3).
+inputs given the tester's transition (``sequencer`` and ``sequencer_flow`` in the CI run of commit
+8047eb5).
 
 DC-offset calibration
 ---------------------
@@ -216,34 +217,38 @@ A calibration holds for the gain state and temperature at which it ran: the offs
 after a state-3 calibration are in the results table, and they are not nulled. Recalibrate after a gain
 change and after a large temperature change.
 
-.. list-table:: Trim and comparator, schematic, ``signoff sim`` of ``offset_trim`` and ``offset_dac`` at the
-   five corners and 20 mismatch samples at tt, this release
+.. list-table:: Trim and comparator, schematic, ``offset_trim`` and ``offset_dac`` at the five corners and
+   20 mismatch samples at tt, from the CI run of commit 8047eb5 (``make signoff`` in ``.ci/run`` on a clean
+   clone); the results table gives each row by corner
    :header-rows: 1
 
    * - Figure
      - Value
    * - trim step, 63 to 64, state 3
-     - 0.42 (ff_cold) to 0.94 mV (ss_cold)
+     - 0.49 (ff_cold) to 0.86 mV (ss_hot)
    * - trim reach from the middle, state 3, smaller end
-     - 34.3 (ss_hot_lowrc) to 57.5 mV (ss_cold)
+     - 47.4 (ss_cold) to 55.0 mV (ss_hot)
    * - gain change at full-scale trim, state 3
-     - 0.053 dB at tt
+     - 0.065 dB at tt
    * - comparator offset
      - 0.39 mV sigma (20 samples, tt)
-   * - comparator noise, referred to its input
-     - 88 to 135 uV rms
+   * - comparator noise, referred to its input (printed, no row)
+     - 88 (ss_cold) to 135 uV rms (ss_hot_lowrc)
    * - low-pass pole, load added to each output at 250 MHz
      - 12.2 to 16.4 MHz, 9.2 fF or less
+   * - comparator decision after the rising strobe, 0.5 mV input
+     - 1.9 (ff_cold) to 4.65 ns (ss_hot)
    * - static current of one channel's trim, comparator and reference
-     - 77 to 81 uA
+     - 88.5 (ss_cold) to 138.0 uA (ss_hot_lowrc)
 
 .. include:: datasheet_calibration.rst
 
 Without mismatch the channel's offset is a few tenths of a millivolt at every corner, so these runs show
 that the search settles on the code nearest the null, within half a step, but do not exercise its range.
 Over 20 mismatch samples at tt the offset before calibration was about +/-10 mV in the second release; the
-calibration's mismatch run (``make review-calibration-mismatch``, one run a sample of over half an hour)
-is outside CI and has not been run yet. The planted fault with the comparator's low-pass wired to the
+calibration's mismatch run (``make review-calibration-mismatch``, 21 runs of 27 to over 60 minutes of one
+core each, depending on the host's load) is outside CI and has not been run on this release: one attempt
+was stopped after half an hour because it could not finish beside CI. The planted fault with the comparator's low-pass wired to the
 opposite outputs drives both codes to an end of their range, which the test-mode residual row catches.
 
 Behavioural model
@@ -255,7 +260,7 @@ gain and phase imbalance, the input resistance, and the output resistance and co
 bench fits its parameters at each corner from block runs (the whole channel for the front end and the
 pole, the VGA and bias alone for the gain states and compression), then runs the model in the
 conversion, bandwidth and compression benches. Its conversion gain agrees with the transistors' within
-0.5 dB at every corner (0.089 dB worst, ss_hot_lowrc). The model's own figures, from the same ``make
+0.5 dB at every corner (0.102 dB worst, ss_hot_lowrc). The model's own figures, from the same ``make
 signoff``:
 
 .. list-table::
@@ -268,37 +273,37 @@ signoff``:
      - OP1dB (dBm)
      - Fitted pole (MHz)
    * - tt
-     - 0.057
-     - 246.8 to 247.5
-     - 60.7
-     - -3.40
-     - 248.1
+     - 0.063
+     - 247.1 to 247.8
+     - 44.9
+     - -3.42
+     - 248.4
    * - ss_cold
-     - 0.013
-     - 206.4 to 206.8
-     - 38.8
-     - -3.55
-     - 207.8
+     - 0.016
+     - 203.3 to 203.8
+     - 41.4
+     - -3.60
+     - 204.7
    * - ss_hot
-     - 0.058
-     - 200.0 to 200.4
+     - 0.059
+     - 197.3 to 197.6
      - 39.3
-     - -3.25
-     - 201.2
+     - -3.24
+     - 198.4
    * - ss_hot_lowrc
-     - 0.089
-     - 313.4 to 313.6
-     - 56.6
-     - -4.10
-     - 315.2
+     - 0.102
+     - 308.1 to 308.2
+     - 56.7
+     - -4.11
+     - 309.8
    * - ff_cold
-     - 0.009
-     - 327.5 to 328.9
-     - 42.2
+     - 0.001
+     - 319.9 to 321.2
+     - 38.4
      - -3.71
-     - 330.0
+     - 322.2
 
-The model compresses about 1.2 dB earlier than the transistors at ss_cold (-3.55 against -2.23 dBm). Its
+The model compresses about 1.3 dB earlier than the transistors at ss_cold (-3.60 dBm against -2.26 to -2.35 dBm). Its
 tanh limit is fitted to the VGA's DC transfer, and the model's OP1dB is its own figure, not held to a row. ``make sweeps`` runs the long records on the model
 (two-tone IIP3 and IM3, image rejection over the IF band) at every corner; the results are in the sweeps
 note.

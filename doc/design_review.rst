@@ -321,7 +321,8 @@ runs of this release's schematics during the work; the rows named come from this
        its gain at -60 dBm, and within 0.010 dB at -55 dBm (``signoff sim`` of ``test_mode`` at
        ff_cold_highrc, swept over the tone level).
      - ``test_mode`` at that crossing with samples in ``make crossings``, not yet run on this release: a
-       run beside this release's CI timed out before it finished.
+       run beside this release's CI timed out before it finished, and the host was too loaded to run it
+       again in the same session.
    * - R36
      - The bandwidth was referred to the source EMF.
      - low
@@ -373,6 +374,8 @@ runs of this release's schematics during the work; the rows named come from this
        same channel in both (the two decks gave equal operating-point offsets to every digit, and the
        RF half moved the step error by 0.012 dB and the offsets by 0.06 mV at tt against the whole top
        level). The test-mode calibration has its own bench at tt. The RF calibration keeps the solver's
-       defaults and takes about 48 minutes of one core at ff_cold, the longest run of CI. The 20 mismatch
+       defaults and takes about 48 minutes of one core at ff_cold on an idle host, the longest run of CI;
+       on a host that lost about 23% of its time to others it passed its 90-minute time-out at tt and
+       ff_cold (CI run of 8047eb5), so the time-out is now 240 minutes. The 20 mismatch
        samples of the RF calibration run outside CI.
      - CI wall time, recorded in the README.

@@ -1,7 +1,7 @@
 import pytest
 
-from measure.datasheet import (HEADLINE_END, HEADLINE_START, binding, headline_text, limit_text, read_values, splice,
-                               table_text, worst)
+from measure.datasheet import (HEADLINE_END, HEADLINE_START, NO_VALUE, binding, headline_text, limit_text, read_values,
+                               splice, table_text, worst)
 from measure.waves import MeasureError
 
 
@@ -132,3 +132,42 @@ def test_calibration_table_needs_every_corner_and_value(tmp_path):
     write_calibration(tmp_path / "garbled", drop="code_q")
     with pytest.raises(MeasureError):
         calibration_text(tmp_path / "garbled", "a run")
+
+
+def test_partial_prints_a_row_without_a_value_as_such(tmp_path):
+    config = tmp_path / "config.toml"
+    config.write_text('[[spec]]\nname = "gain"\nabout = "Gain"\nfigure = "conversion.gain_db"\nmin = 18\n'
+                      '[[spec]]\nname = "phase"\nabout = "Phase"\nfigure = "quadrature.phase_deg"\nmax = 3\n')
+    path = write(tmp_path, "row,where,value,unit,netlist\nphase,ss_hot,2.5,deg,schematic\n")
+    lines = table_text(config, path, "a run", partial=True).splitlines()
+    gain = lines.index("   * - Gain")
+    assert lines[gain + 2] == f"     - {NO_VALUE}"
+    phase = lines.index("   * - Phase")
+    assert lines[phase + 2:phase + 5] == ["     - ", "     - ", "     - 2.5"]
+
+
+def test_partial_calibration_marks_a_corner_without_a_log(tmp_path):
+    from measure.datasheet import calibration_text
+    write_calibration(tmp_path, corners=("ss_cold", "ss_hot", "ss_hot_lowrc"))
+    lines = calibration_text(tmp_path, "a run", partial=True).splitlines()
+    tt = lines.index("   * - tt")
+    assert lines[tt + 1] == f"     - {NO_VALUE}"
+    assert lines[tt + 5:tt + 8] == ["     - 1.00 / 2.00", "     - 0.10 / 0.20", "     - 60 / 70"]
+    cold = lines.index("   * - ss_cold")
+    assert lines[cold + 1:cold + 3] == ["     - -7.25 / 3.50", "     - 0.31 / -0.20"]
+    # a log that is there but lacks a value still fails
+    write_calibration(tmp_path / "garbled", drop="code_q")
+    with pytest.raises(MeasureError):
+        calibration_text(tmp_path / "garbled", "a run", partial=True)
+
+
+def test_partial_headline_and_strict_main(tmp_path, monkeypatch):
+    from measure import datasheet
+    monkeypatch.setattr(datasheet, "HEADLINE", ("conversion_gain", "offset_residual"))
+    config = tmp_path / "config.toml"
+    config.write_text('[[spec]]\nname = "conversion_gain"\nabout = "Gain"\nfigure = "conversion.gain_db"\nmin = 18\n'
+                      '[[spec]]\nname = "offset_residual"\nabout = "Residual"\nfigure = "c.r"\nmax = 3\n')
+    path = write(tmp_path, "row,where,value,unit,netlist\nconversion_gain,tt,30.97,dB,schematic\n")
+    assert f"| Residual | at most 3 | {NO_VALUE} |" in datasheet.headline_text(config, path, "a run", partial=True)
+    with pytest.raises(MeasureError):
+        datasheet.main([str(config), str(path), "a run"])
