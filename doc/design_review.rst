@@ -151,7 +151,11 @@ above, with lo_quadrature extracted, except where a schematic run is named.
        review-weak-hold`` runs a copy whose I- pull-down is a minimum pMOS: LOI_N stays at 1.35 V, the gain
        offset still reads 1.89 dB and passes, and test_mode_hold reads 24.9% and fails. The gate is nearly
        all or nothing (0.642 to 0.646 V of hold drive moves LOI_N from 1.74 to 0.09 V), so the gain row
-       alone cannot see a hold that is merely weak.
+       alone cannot see a hold that is merely weak. Listed miss: on commit 4119811 the same copy (its patch
+       redrawn for the wired schematic, the device and its nets unchanged) reads test_mode_hold 100% at tt
+       and the target exits 0, so the weak pMOS now holds LOI_N. A likely cause, not checked: the weak zero sits within millivolts
+       of the chain's threshold (above), so a small change in the chains since that run decides it. The
+       case stays in.
    * - R14
      - In test mode the RF pair's current less the bleed is not chopped, so its mismatch reaches the
        DC-coupled VGA (27 mV sigma, 76 mV worst at the output in twenty samples).
