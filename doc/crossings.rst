@@ -187,3 +187,9 @@ trigger a schematic and the logic the routed netlist on the kit's cell transisto
      - 1
      - 1
      - 1
+
+``test_mode`` at ff_cold_highrc (ff, 1.98 V, -40 C, high passives), the crossing of design review R32, with
+4 mismatch samples (``signoff sim`` of ``benches/crossings.toml`` on commit 4119811, schematic,
+``build/crossings/test_mode_mismatch``): the largest step error was 0.177 dB nominal and 0.121 to 0.207 dB
+over the samples (at most 0.5 dB), the test-mode gain offset 2.67 to 2.70 dB (0 to 4 dB), every held gate
+at 100% (at least 90%) and the wrap error 0.014 dB (at most 0.1 dB). Every row was met.

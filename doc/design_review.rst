@@ -324,9 +324,9 @@ runs of this release's schematics during the work; the rows named come from this
      - Tester tone set to -52 dBm. At that crossing the state-3 gain at -50 dBm is within 0.041 dB of
        its gain at -60 dBm, and within 0.010 dB at -55 dBm (``signoff sim`` of ``test_mode`` at
        ff_cold_highrc, swept over the tone level).
-     - ``test_mode`` at that crossing with samples in ``make crossings``, not yet run on this release: a
-       run beside this release's CI timed out before it finished, and the host was too loaded to run it
-       again in the same session.
+     - ``test_mode`` at that crossing with 4 samples (``signoff sim`` of ``benches/crossings.toml`` on
+       commit 4119811, as ``make crossings`` runs it, schematic): every test-mode row met, step error
+       0.177 dB nominal and 0.121 to 0.207 dB over the samples against 0.5 dB, holds at 100%.
    * - R36
      - The bandwidth was referred to the source EMF.
      - low
