@@ -193,3 +193,31 @@ trigger a schematic and the logic the routed netlist on the kit's cell transisto
 ``build/crossings/test_mode_mismatch``): the largest step error was 0.177 dB nominal and 0.121 to 0.207 dB
 over the samples (at most 0.5 dB), the test-mode gain offset 2.67 to 2.70 dB (0 to 4 dB), every held gate
 at 100% (at least 90%) and the wrap error 0.014 dB (at most 0.1 dB). Every row was met.
+
+The RF-mode calibration in the same run (``offset_calibration``, logic at transistor level, state 3) finished
+at two crossings; the three ff crossings were stopped unfinished after about 24 minutes of one core each,
+because on a host that lost about 23% of its time to others they could not end within the session.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Offset before, I / Q (mV)
+     - Residual, I / Q (mV, at most 3)
+     - Codes
+     - States 2, 1, 0 after, I / Q (mV)
+   * - ss_cold_lowrc
+     - -0.43 / -0.49
+     - 0.27 / 0.21
+     - 63 / 63
+     - 0.09, 0.08, 0.03 / 0.19, 0.06, 0.06
+   * - ss_hot_highv_lowrc
+     - -0.44 / -0.40
+     - 0.40 / 0.42
+     - 63 / 63
+     - 0.23, 0.12, 0.06 / 0.23, 0.13, 0.07
+   * - ff_hot_lowv_lowrc, ff_hot_lowv_highrc, ff_cold_highrc
+     - not run to the end
+     -
+     -
+     -

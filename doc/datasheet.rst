@@ -243,6 +243,19 @@ change and after a large temperature change.
 
 .. include:: datasheet_calibration.rst
 
+At tt the same bench outside CI (``signoff sim`` of ``offset_calibration`` on commit 4450a86, schematic
+blocks, ``build/calibration_tt_ff``) gave offsets of -0.33 / -0.29 mV before, residuals of 0.30 / 0.37 mV
+(I / Q), codes 63 / 63, and 0.16, 0.09, 0.05 / 0.21, 0.11, 0.06 mV at states 2, 1 and 0 after. Its ff_cold
+run was stopped unfinished. The calibration at the crossings is in the crossings note.
+
+LO leakage into RF_IN must stay at about -46 dBm or less. With a -40 dBm tone at the LO frequency on
+RF_IN, standing in for what the board reflects (``make review-self-mixing``, ``signoff sim`` at tt on
+commit 4450a86), the offsets before calibration were -77.5 mV (I) and -70.1 mV (Q), beyond the trim's reach
+of 52.5 mV at tt: both codes ran to 0, the end of their range, and 26.4 / 18.9 mV were left. Self-mixing DC
+grows with the leaked amplitude, so scaled from this one run (not simulated at other levels) the reach at
+tt is used up at about -43.4 dBm; the smallest reach of any corner, 47.4 mV at ss_cold, less about 10 mV
+for the channel's own mismatch offsets, is used up at about -46.3 dBm if the leak's DC there is as at tt.
+
 Without mismatch the channel's offset is a few tenths of a millivolt at every corner, so these runs show
 that the search settles on the code nearest the null, within half a step, but do not exercise its range.
 Over 20 mismatch samples at tt the offset before calibration was about +/-10 mV in the second release; the

@@ -192,3 +192,14 @@ in every run that starts from the operating point. A 2 um pMOS on qb now takes R
 clears COMP to 0 from power-up and from a set decision (``comparator_clear``, microvolts at tt in
 ``signoff sim`` of ``offset_dac``, schematic). It is off while RESET_N is high and changes neither the
 decision time (2.86 ns) nor the offset at tt.
+
+Self-mixing beyond the trim's reach
+-----------------------------------
+The issue asked for one run with a -40 dBm tone at the LO frequency on RF_IN, standing in for what the
+board reflects. It put -77.5 mV (I) and -70.1 mV (Q) at the outputs in state 3 at tt, beyond the trim's
+52.5 mV reach there: both codes ran to 0 and 26.4 / 18.9 mV were left (``make review-self-mixing``,
+``signoff sim`` on commit 4450a86). The cause is the channel's gain: state 3 turns the leaked LO's
+self-mixing product into tens of millivolts, and the trim was sized for the +/-10 mV of mismatch that the
+plan names. No circuit fix is in this release; the datasheet states the leak that the trim can take (about
+-46 dBm, scaled from this run), and a wider range, a coarse step for the largest offsets, or less gain ahead
+of the trim would be the fix.
