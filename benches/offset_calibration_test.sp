@@ -1,7 +1,7 @@
 downconverter: DC-offset calibration of I and Q in test mode, against the test-mode offset
 * TEST is held and the LO is off, as on a tester without a 2.45 GHz source. RESET_N, low for the operating
 * point, clears the count and sets both trim codes to mid-scale. Three strobes with CAL low step the gain
-* count to state 3, then CAL rises and seven strobes at the datasheet's fastest timing (20 ns high, 70 ns
+* count to state 3, then CAL rises and seven strobes at the datasheet's fastest timing (10 ns high, 70 ns
 * low) run the search. The offset before is read over the 20 ns before CAL rises and the residual from
 * 10 ns after CAL falls, each a mean over 20 ns.
 
@@ -11,7 +11,7 @@ downconverter: DC-offset calibration of I and Q in test mode, against the test-m
 * KLU halves the run time of this transient; it breaks only .noise, which this bench does not run.
 .option klu
 
-.param flo=2.45e9 edge=1n high=20n period=90n first=70n read=20n
+.param flo=2.45e9 edge=1n high=10n period=80n first=70n read=20n
 .param cal_on={first+3*period-8n} cal_off={first+9*period+high+10n}
 .param before={cal_on-2n-read} after={cal_off+10n} tstop={after+read}
 .csparam before={before}

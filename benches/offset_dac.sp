@@ -5,7 +5,7 @@ downconverter: offset trim cell alone, comparator offset, load, low-pass, settli
 * The bias block sources the reference as in the channel.
 * The offset is the differential input at which the decision changes, found by bisection over single
 * strobes, each read 19 ns after its edge. The strobed transient then runs at the fastest calibration strobe
-* (20 ns high, 70 ns low): each decision is made 0.5 mV beyond that threshold, alternately of each sign, and
+* (10 ns high, 70 ns low): each decision is made 0.5 mV beyond that threshold, alternately of each sign, and
 * a 32 mV step at a falling edge is read at the preamplifier input 70 ns later against its value two periods
 * later, in the same phase of the strobe.
 * RESET_N clears the decision latch: COMP is read at power-up and after a clear from the high state.
@@ -151,17 +151,17 @@ noise v(xdut.pp, xdut.pn) vdp dec 20 1e4 1e10
 let noise_uv = 1e6 * onoise_total / $preamp_gain
 echo "noise_uv = $&noise_uv"
 
-* STROBED RUN: DECISIONS AT +-0.5 MV AROUND THE THRESHOLD, 32 MV STEP AT 270 NS
+* STROBED RUN: DECISIONS AT +-0.5 MV AROUND THE THRESHOLD, 32 MV STEP AT 240 NS
 let above = ($threshold + 0.5m) / 2
 let below = ($threshold - 0.5m) / 2
 let step_high = ($threshold + 0.5m + 32m) / 2
-alter @vdp[pwl] = [ 0 $&above 89n $&above 90n $&below 179n $&below 180n $&above 270n $&above 270.2n $&step_high ]
+alter @vdp[pwl] = [ 0 $&above 79n $&above 80n $&below 159n $&below 160n $&above 240n $&above 240.2n $&step_high ]
 let above_n = -above
 let below_n = -below
 let step_high_n = -step_high
-alter @vdn[pwl] = [ 0 $&above_n 89n $&above_n 90n $&below_n 179n $&below_n 180n $&above_n 270n $&above_n 270.2n $&step_high_n ]
-alter @vclk[pulse] = [ 0 $&supply 70n 0.2n 0.2n 19.8n 90n ]
-tran 0.02n 530n
+alter @vdn[pwl] = [ 0 $&above_n 79n $&above_n 80n $&below_n 159n $&below_n 160n $&above_n 240n $&above_n 240.2n $&step_high_n ]
+alter @vclk[pulse] = [ 0 $&supply 70n 0.2n 0.2n 9.8n 80n ]
+tran 0.02n 545n
 let mid_supply = supply / 2
 meas tran strobe_fall when v(clk) = $&mid_supply rise=2
 meas tran comp_fall when v(comp) = $&mid_supply fall=1 from=110n
@@ -177,14 +177,14 @@ echo "decision_fall_ns = $&fall_ns"
 echo "decision_rise_ns = $&rise_ns"
 echo "decision_ns = $&decision_ns"
 let comparator_input = v(xdut.xp) - v(xdut.xn)
-meas tran settle_early find comparator_input at=339.9n
-meas tran settle_final find comparator_input at=519.9n
+meas tran settle_early find comparator_input at=309.9n
+meas tran settle_final find comparator_input at=469.9n
 let settle_error_mv = 1e3 * abs(settle_final - settle_early)
 echo "settle_error_mv = $&settle_error_mv"
 
-* STATIC CURRENT, STROBE LOW SINCE 450 NS
+* STATIC CURRENT, STROBE LOW SINCE 480 NS
 let cell_current = i(vloadp) + i(vloadn) + i(vref) + i(vcell)
-meas tran dac_current avg cell_current from=500n to=519n
+meas tran dac_current avg cell_current from=525n to=544n
 let dac_current_ua = 1e6 * dac_current
 echo "dac_current_ua = $&dac_current_ua"
 

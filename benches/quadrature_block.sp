@@ -41,6 +41,10 @@ ITQN tail_qn 0 0.59m
 * fundamentals are taken over the 19 LO cycles or so from 30 ns to 38 ns. The step is capped at 10 ps,
 * not the 2 ps print step: with the extracted block that moved the phase error by 0.014 degrees at most
 * (ss_hot, ss_cold and ff_cold at one frequency each) and made the run six times shorter.
+* KLU solves the extracted block's matrix about four times faster than the default solver: at tt and
+* 2.45 GHz the run went from 263 s to 69 s with the same time points, and the same phase error, 0.1662
+* degrees, with no sample of the waveforms apart by more than 10 nV (CI build of 8047eb5).
+.option klu
 .control
 set num_threads=1
 save v(loi_p) v(loi_n) v(loq_p) v(loq_n) v(lo_ghz) v(vdd)

@@ -208,8 +208,10 @@ A calibration goes as follows:
    source with no signal; without the LO the mixers sit at arbitrary levels and the codes found mean
    nothing. In test mode (TEST at 1, no LO) the calibration runs against the test-mode offset.
 2. Pulse RESET_N low. Both codes go to mid-scale (64), and the gain count goes to 0.
-3. Raise CAL and wait at least 60 ns, so that the outputs and the comparators' low-pass settle.
-4. Give seven strobes, each high for 20 ns or more and low for 70 ns or more (period 90 ns or more). The
+3. Raise CAL at least 8 ns before the first strobe, and give the first strobe at least 60 ns after the LO
+   starts, so that the outputs and the comparators' low-pass settle.
+4. Give seven strobes, each high for 10 ns or more and low for 70 ns or more (period 80 ns or more). The
+   high time holds the comparator's decision (5 ns or less) before the falling edge registers it; the
    low time is what a 32 mV trim step needs to settle at the comparator to 0.5 mV at ss_hot.
 5. Drop CAL at least 10 ns after the seventh falling edge. The codes hold until the next RESET_N.
 

@@ -178,7 +178,8 @@ For the first 40 ns of the test-mode bench's RF half the top level took 67.9 s (
 point, although they are idle. Bypass does not help enough and is not safe: it moved the test-mode step error
 from 0.07 to 0.38 dB. trtol=20 with a 40 ps step moved the RF calibration's offsets by 0.15 mV or less and took
 tt from 27 to 12 minutes, but ff_cold, which needs about 10 ps a time point for the fastest LO edges and
-takes 48 minutes with the default settings, ran slower still with them, so the bench keeps the defaults.
+takes 48 minutes with the default settings, ran slower still with them, so the bench kept the defaults
+(trtol=12 came later; see CI past its two hours).
 The RF calibration at ff_cold is therefore the longest run of CI. The RF benches run the analog channel with its codes held by sources, the test-mode bench runs
 its RF half on the channel and only its test-mode half on the top level, the test-mode calibration has a
 bench of its own at tt, and the calibration's 20 mismatch samples run outside CI.
@@ -203,3 +204,40 @@ self-mixing product into tens of millivolts, and the trim was sized for the +/-1
 plan names. No circuit fix is in this release; the datasheet states the leak that the trim can take (about
 -46 dBm, scaled from this run), and a wider range, a coarse step for the largest offsets, or less gain ahead
 of the trim would be the fix.
+
+CI past its two hours
+---------------------
+CI is stopped after 7200 s. ``.ci/run`` on commit 8047eb5 took 2 h 45 min on 8 cores, which share 8 MB of
+last-level cache: with the two configurations side by side, 16 ngspice runs stood at once and each took
+about twice its time alone. The channel's spec stage took 2 h 16 min and its faults 26 min after it. Where
+the time went, from the run folders' times: the RF-mode calibration at the five corners (ss_cold 74
+minutes, tt and ff_cold past their 90-minute time-out), started 46 minutes in, behind the locked rows and
+the logic-pin rows; the test-mode bench's 20 mismatch samples, 8 to 18 minutes each, half of it in the
+test-mode half on the whole top level; lo_quadrature's 15 extracted runs, 13 to 14 minutes each; and the
+model-bandwidth fault, whose five model fits signoff runs one after another on one core.
+
+Fixes, each measured here:
+
+- lo_quadrature's extracted bench solves with KLU: 263 s against 69 s at tt and 2.45 GHz, with the same
+  time points and the same phase error (0.1662 degrees).
+- The calibration deck runs at 10 ns strobe high time (the logic is timed for it and the comparator
+  decides within 5 ns at every corner), reads each offset over 10 ns and gives each gain state 5 ns to
+  settle: 625 ns in place of 760. In the CI run of 8047eb5 at ss_cold, the halves of each 20 ns read agreed
+  within 3 uV and every state had settled 4 ns after its gain edge. It also solves with trtol=12 (the
+  bench's comment gives the runs): at tt 30 minutes against 40 with every offset within 0.05 mV; at
+  ff_cold 42 minutes against 58, with the offsets apart by up to 0.30 mV (residual 0.15 mV against 0.45),
+  the same codes at both. That shift is the solver's error at the fastest LO edges, a tenth of the 3 mV
+  row; it is the price of fitting the longest run into CI.
+- The test-mode samples run their test-mode half on the analog channel with the gain code from sources:
+  28 s against 175 s at tt. A sample's draw moves the analog chains; the logic's count and wrap are judged
+  at the five corners on the whole top level, as before.
+- The model's bandwidth has a row at typical alone, which the mixer-load fault names: one fit in place of
+  five.
+- The calibration and test-mode sample rows come first among the channel's own rows, so they start as
+  soon as the locked rows have started.
+
+Tried and left: a 10 or 15 ps step and trtol=20 made ff_cold slower; itl4=40, abstol=1e-9, vntol=1e-5
+changed neither time points nor iterations; method=gear took 60% more time points at tt; KLU on the
+conversion deck saved 8%. The strobe's 70 ns low time stays: at ss_hot a 32 mV step leaves 0.27 mV at the
+comparator after 70 ns, and 60 ns would leave about 0.6 mV against the 0.5 mV row (scaled with the 12.3 MHz
+pole there, not run).

@@ -338,7 +338,7 @@ runs of this release's schematics during the work; the rows named come from this
      - RC low-pass ahead of a preamplifier and a StrongARM latch, compare on the rising edge, register
        on the falling edge. The kit's pair mismatch is worse than the plan assumed (see the design
        failures), so the preamplifier's gate is about 1 pF, the pole 12 to 16 MHz and the strobe's low
-       time at least 70 ns (period 90 ns).
+       time at least 70 ns (period 80 ns, with the strobe high for 10 ns).
      - rows ``comparator_load``, ``comparator_pole``, ``comparator_settling``, ``comparator_decision``
        at every corner; ``offset_residual`` at every corner.
    * - R39
@@ -377,9 +377,10 @@ runs of this release's schematics during the work; the rows named come from this
        its test-mode half on the whole top level, under one header, so that a mismatch sample draws the
        same channel in both (the two decks gave equal operating-point offsets to every digit, and the
        RF half moved the step error by 0.012 dB and the offsets by 0.06 mV at tt against the whole top
-       level). The test-mode calibration has its own bench at tt. The RF calibration keeps the solver's
-       defaults and takes about 48 minutes of one core at ff_cold on an idle host, the longest run of CI;
-       on a host that lost about 23% of its time to others it passed its 90-minute time-out at tt and
-       ff_cold (CI run of 8047eb5), so the time-out is now 240 minutes. The 20 mismatch
-       samples of the RF calibration run outside CI.
+       level). The test-mode calibration has its own bench at tt. In the CI run of 8047eb5 the RF
+       calibration passed its 90-minute time-out at tt and ff_cold and CI took 2 h 45 min against its
+       two hours; the deck now runs 625 ns (10 ns strobe high time, 10 ns reads) with trtol=12, the
+       test-mode samples run their test-mode half on the channel, and lo_quadrature's extracted bench
+       solves with KLU (design failures: CI past its two hours). The 20 mismatch samples of the RF
+       calibration run outside CI.
      - CI wall time, recorded in the README.

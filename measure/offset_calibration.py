@@ -80,7 +80,7 @@ def rf_mode(folder):
         return
     t = column(rf_table, "time")
     for state in (2, 1, 0):
-        start = param(rf_values, f"state{state}") + 10e-9
+        start = param(rf_values, f"state{state}") + param(rf_values, "settle")
         for path in PATHS:
             offset = window_mean(t, column(rf_table, "v" + path), start, param(rf_values, "read"))
             report(f"state{state}_offset_{path}_mv", 1e3 * offset)

@@ -2,6 +2,7 @@
 output offsets."""
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -115,39 +116,59 @@ def test_mode(record, values):
     return gains[:4], gains[4], offsets, gate_extremes(t, record, stops, period)
 
 
-def figures(rf, values, test):
+def figures(rf, values, test, sequencer=True):
+    """The bench's figures; the wrap back to code 0 is the sequencer's, so it is left out where sources set
+    the code (sequencer False)."""
     rf_gains, rf_offsets = rf_mode(rf, values)
     test_gains, wrapped, test_offsets, levels = test_mode(test, values)
     result = [("step_error_db", largest_step_error(rf_gains, test_gains))]
     result += [("gain_offset_db", float(test_gains[3, k] - rf_gains[3, k])) for k in range(len(PATHS))]
     result.append(("hold_level_pct", hold_level_pct(levels, param(values, "supply"))))
-    result.append(("wrap_error_db", float(np.max(np.abs(wrapped - test_gains[0])))))
+    if sequencer:
+        result.append(("wrap_error_db", float(np.max(np.abs(wrapped - test_gains[0])))))
     for path in PATHS:
         result.append((f"offset_{path}_rf_mv", 1e3 * rf_offsets[path]))
         result.append((f"offset_{path}_test_mv", 1e3 * test_offsets[path]))
     return result
 
 
+def mismatch_sample(header_text):
+    """Whether a signoff header draws a mismatch sample: its one MC_MM_SWITCH line reads 1, or 0 at a corner."""
+    values = re.findall(r"^\.param\s+MC_MM_SWITCH\s*=\s*(\S+)\s*$", header_text, re.MULTILINE | re.IGNORECASE)
+    if len(values) != 1 or values[0] not in ("0", "1"):
+        raise MeasureError(f"the header sets MC_MM_SWITCH {len(values)} times, to {' '.join(values) or 'nothing'}")
+    return values[0] == "1"
+
+
+def deck_for(sample):
+    """The test-mode deck: the whole top level at a corner, the analog channel with its code from sources
+    in a mismatch sample, whose draw moves only the analog chains."""
+    return "test_mode_channel.sp" if sample else "test_mode.sp"
+
+
 def run_benches(folder):
-    """The RF-mode deck on the analog channel and the test-mode deck on the whole top level, in one folder
-    with one header, so that a mismatch sample is the same channel in both."""
+    """The RF-mode deck on the analog channel and the test-mode deck in one folder with one header, so that
+    a mismatch sample is the same channel in both. Returns whether the sequencer ran."""
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         raise MeasureError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
-    for deck in ("test_mode_rf.sp", "test_mode.sp"):
+    sample = mismatch_sample(Path(header).read_text())
+    for deck in ("test_mode_rf.sp", deck_for(sample)):
         simulate(folder, deck, deck_text(BENCHES / deck, header, netlist), log=f"{Path(deck).stem}.log")
+    return not sample
 
 
-def measure(folder):
+def measure(folder, sequencer=True):
     values = {**read_params(folder / "test_mode_rf.par"), **read_params(folder / "test_mode_test.par")}
-    return figures(read_table(folder / "test_mode_rf.txt"), values, read_table(folder / "test_mode_test.txt"))
+    return figures(read_table(folder / "test_mode_rf.txt"), values, read_table(folder / "test_mode_test.txt"),
+                   sequencer)
 
 
 def main():
     folder = run_dir()
-    run_benches(folder)
-    for name, value in measure(folder):
+    sequencer = run_benches(folder)
+    for name, value in measure(folder, sequencer):
         report(name, value)
 
 

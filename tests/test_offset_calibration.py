@@ -116,7 +116,7 @@ def test_sample_run_reports_rf_mode_alone(tmp_path, monkeypatch, capsys):
 
 
 def test_nominal_run_reports_the_other_states(tmp_path, monkeypatch, capsys):
-    values = dict(VALUES, samples=0, state2=130e-9, state1=150e-9, state0=170e-9)
+    values = dict(VALUES, samples=0, settle=10e-9, state2=130e-9, state1=150e-9, state0=170e-9)
     write_run(tmp_path, table_with_codes(70, 50), values, "rf")
     figures = run_main(monkeypatch, capsys, tmp_path)
     assert figures["state0_offset_i_mv"] == pytest.approx(0.4, abs=0.05)

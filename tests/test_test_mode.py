@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from measure.test_mode import figures, hold_level_pct, largest_step_error, main, measure, state_amplitudes
+from measure.test_mode import (deck_for, figures, hold_level_pct, largest_step_error, main, measure, mismatch_sample,
+                               state_amplitudes)
 from measure.waves import MeasureError
 from tests.cases.signals import times, write_params, write_table
 
@@ -234,3 +235,30 @@ def test_main_needs_the_signoff_header(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     with pytest.raises(MeasureError):
         main()
+
+
+HEADER = "* tt sample 3\n.param MC_MM_SWITCH={}\n.param MC_PR_SWITCH=0\n.temp 27\n"
+
+
+def test_sample_header_is_read_from_its_mismatch_switch():
+    assert mismatch_sample(HEADER.format(1)) is True
+    assert mismatch_sample(HEADER.format(0)) is False
+
+
+@pytest.mark.parametrize("text", ["* tt\n.param MC_PR_SWITCH=0\n", HEADER.format(1) + HEADER.format(0),
+                                  HEADER.format("x")])
+def test_missing_doubled_or_garbled_switch_fails(text):
+    with pytest.raises(MeasureError):
+        mismatch_sample(text)
+
+
+def test_sample_runs_the_channel_deck_and_a_corner_the_top_level():
+    assert deck_for(True) == "test_mode_channel.sp"
+    assert deck_for(False) == "test_mode.sp"
+
+
+def test_code_from_sources_reports_no_wrap_and_the_same_steps():
+    with_count = named(figures(rf_record(), TEST_VALUES, strobed_record(codes=(0, 1, 2, 3, 3))))
+    from_sources = named(figures(rf_record(), TEST_VALUES, strobed_record(codes=(0, 1, 2, 3, 3)), sequencer=False))
+    assert "wrap_error_db" in with_count and "wrap_error_db" not in from_sources
+    assert from_sources["step_error_db"] == with_count["step_error_db"]

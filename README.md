@@ -37,8 +37,9 @@ configuration the balun, mixers, VGAs, bias, offset trims and Schmitt triggers a
 estimated wire loads, lo_quadrature is its drawn layout extracted with capacitance only, and the logic is
 the flow's routed netlist on the kit's cell transistors. The RF benches run the analog channel with its
 codes held by sources, because the logic holds them still there. The logic runs at transistor level in
-`sequencer_pins`, `offset_calibration`, `offset_calibration_test` and the test-mode half of `test_mode`,
-whose RF-mode half runs on the analog channel with the same mismatch draws. The block configuration
+`sequencer_pins`, `offset_calibration`, `offset_calibration_test` and the test-mode half of `test_mode` at
+the corners, whose RF-mode half runs on the analog channel; a mismatch sample of `test_mode` runs both
+halves on the analog channel, with the gain code from sources in the test-mode half. The block configuration
 extracts lo_quadrature with wire resistance. The table below and the datasheet's results table are made by
 `make datasheet-table` from the run that they name. The offset calibration's own figures are in the
 datasheet's calibration section.
