@@ -197,6 +197,8 @@ at 100% (at least 90%) and the wrap error 0.014 dB (at most 0.1 dB). Every row w
 The RF-mode calibration in the same run (``offset_calibration``, logic at transistor level, state 3) finished
 at two crossings; the three ff crossings were stopped unfinished after about 24 minutes of one core each,
 because on a host that lost about 23% of its time to others they could not end within the session.
+These runs used the deck as it was on 4450a86 (strobe high 20 ns, 20 ns reads, the solver's default
+trtol); the deck of a4b01d6 (10 ns, 10 ns, trtol=12) has not been run at the crossings.
 
 .. list-table::
    :header-rows: 1

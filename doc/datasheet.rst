@@ -220,7 +220,7 @@ after a state-3 calibration are in the results table, and they are not nulled. R
 change and after a large temperature change.
 
 .. list-table:: Trim and comparator, schematic, ``offset_trim`` and ``offset_dac`` at the five corners and
-   20 mismatch samples at tt, from the CI run of commit 8047eb5 (``make signoff`` in ``.ci/run`` on a clean
+   20 mismatch samples at tt, from the CI run of commit a4b01d6 (``make signoff`` in ``.ci/run`` on a clean
    clone); the results table gives each row by corner
    :header-rows: 1
 
@@ -239,16 +239,16 @@ change and after a large temperature change.
    * - low-pass pole, load added to each output at 250 MHz
      - 12.2 to 16.4 MHz, 9.2 fF or less
    * - comparator decision after the rising strobe, 0.5 mV input
-     - 1.9 (ff_cold) to 4.65 ns (ss_hot)
+     - 1.86 (ff_cold) to 4.58 ns (ss_hot)
    * - static current of one channel's trim, comparator and reference
      - 88.5 (ss_cold) to 138.0 uA (ss_hot_lowrc)
 
 .. include:: datasheet_calibration.rst
 
-At tt the same bench outside CI (``signoff sim`` of ``offset_calibration`` on commit 4450a86, schematic
-blocks, ``build/calibration_tt_ff``) gave offsets of -0.33 / -0.29 mV before, residuals of 0.30 / 0.37 mV
-(I / Q), codes 63 / 63, and 0.16, 0.09, 0.05 / 0.21, 0.11, 0.06 mV at states 2, 1 and 0 after. Its ff_cold
-run was stopped unfinished. The calibration at the crossings is in the crossings note.
+The table comes from the CI run of commit a4b01d6, in which the RF-mode deck solves with trtol=12 to fit
+CI's time: at ff_cold that setting put the offsets up to 0.30 mV from the solver's default (residual 0.15
+against 0.45 mV, the same codes), and at tt within 0.05 mV (the bench's comment gives the runs). The
+calibration at the crossings is in the crossings note.
 
 LO leakage into RF_IN must stay at about -46 dBm or less. With a -40 dBm tone at the LO frequency on
 RF_IN, standing in for what the board reflects (``make review-self-mixing``, ``signoff sim`` at tt on
@@ -261,8 +261,8 @@ for the channel's own mismatch offsets, is used up at about -46.3 dBm if the lea
 Without mismatch the channel's offset is a few tenths of a millivolt at every corner, so these runs show
 that the search settles on the code nearest the null, within half a step, but do not exercise its range.
 Over 20 mismatch samples at tt the offset before calibration was about +/-10 mV in the second release; the
-calibration's mismatch run (``make review-calibration-mismatch``, 21 runs of 27 to over 60 minutes of one
-core each, depending on the host's load) is outside CI and has not been run on this release: one attempt
+calibration's mismatch run (``make review-calibration-mismatch``, 21 runs of about 36 minutes of
+one core each at tt, as in the CI run of a4b01d6) is outside CI and has not been run on this release: one attempt
 was stopped after half an hour because it could not finish beside CI. The planted fault with the comparator's low-pass wired to the
 opposite outputs drives both codes to an end of their range, which the test-mode residual row catches.
 

@@ -20,7 +20,8 @@ SOURCES = {
     "offset_calibration": "schematic blocks, lo_quadrature extracted (C only), routed cells extracted (C only)",
     "offset_calibration_test": "schematic blocks, lo_quadrature extracted (C only), routed cells extracted (C only)",
     "test_mode": "RF mode: schematic analog channel, codes from sources; test mode: schematic blocks, "
-                 "routed cells extracted (C only); lo_quadrature extracted (C only)",
+                 "routed cells extracted (C only), in mismatch samples the analog channel with codes from "
+                 "sources; lo_quadrature extracted (C only)",
     "quadrature": "lo_quadrature extracted (C only), schematic mixers",
 }
 DEFAULT_SOURCE = "schematic blocks, lo_quadrature extracted (C only)"
