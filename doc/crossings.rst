@@ -198,7 +198,13 @@ The RF-mode calibration in the same run (``offset_calibration``, logic at transi
 at two crossings; the three ff crossings were stopped unfinished after about 24 minutes of one core each,
 because on a host that lost about 23% of its time to others they could not end within the session.
 These runs used the deck as it was on 4450a86 (strobe high 20 ns, 20 ns reads, the solver's default
-trtol); the deck of a4b01d6 (10 ns, 10 ns, trtol=12) has not been run at the crossings.
+trtol); the deck of a4b01d6 (10 ns, 10 ns, trtol=12) has not been run at those two.
+The deck of a4b01d6 ran at the three ff crossings (``signoff sim`` of ``offset_calibration`` on commit
+74e3e3e, ``build/crossings/calibration_ff``, 40 minutes for the three side by side), every residual met:
+
+- ff_hot_lowv_lowrc: before -0.29 / -0.25 mV, residual 0.24 / 0.28 mV, codes 63 / 63
+- ff_hot_lowv_highrc: before -0.31 / -0.23 mV, residual -0.31 / 0.32 mV, codes 64 / 63
+- ff_cold_highrc: before -0.50 / -0.14 mV, residual -0.25 / -0.33 mV, codes 63 / 64
 
 .. list-table::
    :header-rows: 1
