@@ -30,7 +30,9 @@ sed 's/^threads([0-9]*)/threads(1)/' "$FLOW_HOME/platforms/sky130hd/drc/sky130hd
 grep -q '^threads(1)$' "$drc_deck" || fail "could not set the DRC deck to one thread"
 
 # STOCK FLOW, RTL TO GDS, THEN KLAYOUT DRC
-if ! make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/gain_sequencer/config.mk" WORK_HOME="$orfs" \
+# The stock flow's make runs serially: under a parallel outer make (make -j4 all) it inherited -j and the
+# jobserver and stopped with no rule for 2_1_floorplan.sdc, so it gets none of the outer make's flags.
+if ! env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/gain_sequencer/config.mk" WORK_HOME="$orfs" \
         PROJECT_ROOT="$root" KLAYOUT_DRC_FILE="$drc_deck" finish drc >"$orfs/flow.log" 2>&1; then
     tail -n 30 "$orfs/flow.log" >&2
     fail "the OpenROAD flow failed, see $orfs/flow.log"

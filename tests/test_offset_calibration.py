@@ -115,6 +115,26 @@ def test_sample_run_reports_rf_mode_alone(tmp_path, monkeypatch, capsys):
     assert "state0_offset_i_mv" not in figures
 
 
+def test_sample_run_ending_at_its_last_read(tmp_path, monkeypatch, capsys):
+    # A sample's deck stops at after + read, and 110 ns + 10 ns is a little above 120 ns in floating point,
+    # as 570 ns + 10 ns is above 580 ns in the deck.
+    values = dict(VALUES, samples=1, after=110e-9, read=10e-9)
+    assert values["after"] + values["read"] > 120e-9
+    table = table_with_codes(70, 50)
+    keep = table["time"] <= 120e-9 + 1e-15
+    write_run(tmp_path, {name: column[keep] for name, column in table.items()}, values, "rf")
+    figures = run_main(monkeypatch, capsys, tmp_path)
+    assert (figures["code_i"], figures["code_q"]) == (70, 50)
+    assert figures["residual_mv"] == pytest.approx(1.2, abs=0.05)
+
+
+def test_code_read_after_the_record_ends_fails():
+    table = table_with_codes(70, 50)
+    keep = table["time"] <= 119e-9
+    with pytest.raises(MeasureError):
+        calibration({name: column[keep] for name, column in table.items()}, dict(VALUES, after=110e-9, read=10e-9))
+
+
 def test_nominal_run_reports_the_other_states(tmp_path, monkeypatch, capsys):
     values = dict(VALUES, samples=0, settle=10e-9, state2=130e-9, state1=150e-9, state0=170e-9)
     write_run(tmp_path, table_with_codes(70, 50), values, "rf")

@@ -22,3 +22,14 @@ export PLACE_DENSITY = 0.5
 # RUN
 export NUM_CORES = 2
 export OR_SEED = 1
+
+# SIZE
+# Every transistor of this block is simulated in the channel's benches at every LO time point, idle or not,
+# so it is kept small. Its pins meet the Schmitt-trigger cells, the comparators and the DAC switches over
+# short wires, so no port buffers (24 cells, 192 transistors); the strobe reaches 23 flip-flops through
+# clkbuf_4 cells without CTS's dummy loads (in place of four clkbuf_16 and two bufinv_16); and synthesis
+# maps for area. 1128 transistors in place of 1632, with slack and hold met at slow and fast.
+export DONT_BUFFER_PORTS = 1
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -buf_list sky130_fd_sc_hd__clkbuf_4 \
+    -root_buf sky130_fd_sc_hd__clkbuf_4 -dont_use_dummy_load
+export ABC_AREA = 1
