@@ -162,9 +162,10 @@ review-stuck-hold:
 review-self-mixing: netlists layout
 	signoff sim $(CONFIG) offset_calibration --corner tt --samples 0 --at leak=1 --out build/review/self_mixing
 
-# The calibration's 20 mismatch samples, RF mode at tt, over half an hour a sample
+# The RF-mode calibration at tt with its 20 mismatch samples, the rows offset_residual and
+# offset_residual_mismatch alone, while working on the calibration
 review-calibration-mismatch: netlists layout
-	signoff sim benches/review.toml offset_calibration --corner tt --samples 20 -j 8 --out build/review/calibration_mismatch
+	signoff sim $(CONFIG) offset_calibration --corner tt --samples 20 -j 7 --out build/review/calibration_mismatch
 
 # Design review R12: a 20 MHz tone into the balun's bias filter, read at the I output with the LO held
 # static and with it switching. It prints how much the switching mixer rejects the tone (rejection_db).

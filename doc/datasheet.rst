@@ -260,10 +260,14 @@ for the channel's own mismatch offsets, is used up at about -46.3 dBm if the lea
 
 Without mismatch the channel's offset is a few tenths of a millivolt at every corner, so these runs show
 that the search settles on the code nearest the null, within half a step, but do not exercise its range.
-Over 20 mismatch samples at tt the offset before calibration was about +/-10 mV in the second release; the
-calibration's mismatch run (``make review-calibration-mismatch``, 21 runs of about 36 minutes of
-one core each at tt, as in the CI run of a4b01d6) is outside CI and has not been run on this release: one attempt
-was stopped after half an hour because it could not finish beside CI. The planted fault with the comparator's low-pass wired to the
+Over 20 mismatch samples at tt (``signoff sim`` of ``offset_calibration`` on commit b1b4b6d, the run of
+``make review-calibration-mismatch``) the offsets before calibration spread from -8.61 to 7.34 mV (I) and
+-16.50 to 10.69 mV (Q), the codes from 53 to 72 and 44 to 76, and the residual of the worse path from 0.23
+to 1.90 mV (-1.90 mV on I in sample 20). The residual's sigma was 0.71 mV on I and 0.47 mV on Q, against the
+comparator's own offset of 0.39 mV sigma and a step of at most 1 mV; what widens the spread on I was not
+traced. This row runs in CI from that commit on, and the table above gives CI's figures in its last row.
+
+The planted fault with the comparator's low-pass wired to the
 opposite outputs drives both codes to an end of their range, which the test-mode residual row catches.
 
 Behavioural model

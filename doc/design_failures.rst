@@ -182,7 +182,8 @@ takes 48 minutes with the default settings, ran slower still with them, so the b
 (trtol=12 came later; see CI past its two hours).
 The RF calibration at ff_cold is therefore the longest run of CI. The RF benches run the analog channel with its codes held by sources, the test-mode bench runs
 its RF half on the channel and only its test-mode half on the top level, the test-mode calibration has a
-bench of its own at tt, and the calibration's 20 mismatch samples run outside CI.
+bench of its own at tt, and the calibration's 20 mismatch samples ran outside CI until the logic was made
+smaller (see CI past its two hours).
 
 Comparator decision undefined at power-up
 -----------------------------------------
@@ -236,8 +237,28 @@ Fixes, each measured here:
 - The calibration and test-mode sample rows come first among the channel's own rows, so they start as
   soon as the locked rows have started.
 
+Later, on commit b1b4b6d: the routed logic was larger than its job. The stock flow buffered every port (24
+clkdlybuf4s15_1, 192 transistors), built the strobe's tree for 23 flip-flops from clkbuf_16 cells with two
+bufinv_16 dummy loads, and mapped for speed with 3.6 ns of setup slack to spare. Without port buffers, with
+clkbuf_4 cells and no dummy loads, and mapped for area, it routes as 110 cells and 1128 transistors in
+place of 121 and 1632, with 4.705 ns of setup slack and 0.065 ns of hold slack at the slow and fast corners
+and no violation (flow script). Side by side under equal load, the first 30 ns of the RF calibration at tt
+took 58.9 s against 77.5 s. At tt the logic benches read as before: the test-mode calibration -0.35 to
+0.33 mV with codes 63 / 63, the test-mode step error 0.06063 dB and the wrap error 0.01352 dB, and
+``sequencer_pins`` codes 1, 2, 3, 0 at the five corners (``signoff sim``). The calibration's 20 mismatch
+samples then took 11 to 13 minutes each, seven at a time, so their row runs in CI.
+
 Tried and left: a 10 or 15 ps step and trtol=20 made ff_cold slower; itl4=40, abstol=1e-9, vntol=1e-5
 changed neither time points nor iterations; method=gear took 60% more time points at tt; KLU on the
 conversion deck saved 8%. The strobe's 70 ns low time stays: at ss_hot a 32 mV step leaves 0.27 mV at the
 comparator after 70 ns, and 60 ns would leave about 0.6 mV against the 0.5 mV row (scaled with the 12.3 MHz
 pole there, not run).
+
+Mismatch samples of the calibration unread
+------------------------------------------
+The first run of the calibration's 20 mismatch samples (``make review-calibration-mismatch`` on commit
+48aee35) gave no figure. A sample's deck stops at the end of its last read, 570 ns + 10 ns, a sum that is a
+little above 580 ns in floating point, and the measurement refused to read the codes there because the
+record ends at 580 ns. The nominal run goes on to the other gain states and never met it. The codes are now
+read at the record's end when the time asked for lies within 1 fs of it; the tests hold a record that ends
+at such a sum and one that ends 1 ns short, which must fail.

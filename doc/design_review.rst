@@ -347,8 +347,8 @@ runs of this release's schematics during the work; the rows named come from this
      - The code's middle sits half a step off mid-scale, the step is at most 1.0 mV (0.86 mV at ss_hot),
        the comparator's offset is 0.39 mV sigma over 20 samples, and its noise referred to its input
        (88 to 135 uV rms) is printed.
-     - rows ``trim_step``, ``comparator_offset``; the 20-sample residual row runs outside CI
-       (``make review-calibration-mismatch``) and is on the pending list.
+     - rows ``trim_step``, ``comparator_offset``, and ``offset_residual_mismatch`` over 20 samples at tt,
+       in CI from commit b1b4b6d (worst 1.90 mV in ``make review-calibration-mismatch`` on that commit).
    * - R40
      - A 6-bit trim could not give the range and step together at every corner.
      - medium
@@ -381,6 +381,8 @@ runs of this release's schematics during the work; the rows named come from this
        calibration passed its 90-minute time-out at tt and ff_cold and CI took 2 h 45 min against its
        two hours; the deck now runs 625 ns (10 ns strobe high time, 10 ns reads) with trtol=12, the
        test-mode samples run their test-mode half on the channel, and lo_quadrature's extracted bench
-       solves with KLU (design failures: CI past its two hours). The 20 mismatch samples of the RF
-       calibration run outside CI.
+       solves with KLU (design failures: CI past its two hours). From commit b1b4b6d the routed logic
+       is 1128 transistors in place of 1632 (no port buffers, a clkbuf_4 clock tree, area mapping), a
+       mismatch sample of the RF calibration took 11 to 13 minutes with seven at once, and the 20 samples
+       run in CI.
      - CI wall time, recorded in the README.

@@ -96,7 +96,23 @@ def test_headline_row_reads_the_binding_corner(tmp_path, monkeypatch):
     assert "| Gain | at least 18 dB | 24.35 (ss_hot_lowrc) |" in lines
 
 
-def write_calibration(spec_dir, corners=("tt", "ss_cold", "ss_hot", "ss_hot_lowrc", "ff_cold"), drop=None):
+SAMPLE_RUNS = ({"offset_before_i_mv": -8.5, "offset_before_q_mv": 4.0, "residual_i_mv": 1.9, "residual_q_mv": -0.5,
+                "code_i": 53, "code_q": 76, "residual_mv": 1.9},
+               {"offset_before_i_mv": 7.25, "offset_before_q_mv": -16.5, "residual_i_mv": -0.25, "residual_q_mv": 1.5,
+                "code_i": 72, "code_q": 44, "residual_mv": 1.5})
+
+
+def write_samples(spec_dir, runs=SAMPLE_RUNS, drop=None):
+    for number, values in enumerate(runs, 1):
+        folder = spec_dir / "offset_calibration" / f"tt_sample_{number}"
+        folder.mkdir(parents=True)
+        values = {name: value for name, value in values.items() if name != drop}
+        (folder / "post.log").write_text("".join(f"{name} = {value}\n" for name, value in values.items()))
+
+
+def write_calibration(spec_dir, corners=("tt", "ss_cold", "ss_hot", "ss_hot_lowrc", "ff_cold"), drop=None,
+                      samples=SAMPLE_RUNS):
+    write_samples(spec_dir, samples)
     rf = {"offset_before_i_mv": -7.25, "offset_before_q_mv": 3.5, "residual_i_mv": 0.31, "residual_q_mv": -0.2,
           "code_i": 80, "code_q": 55}
     rf.update({f"state{state}_offset_{path}_mv": state / 10 + (path == "q") for state in (2, 1, 0) for path in "iq"})
@@ -122,6 +138,35 @@ def test_calibration_table_rows(tmp_path):
                                     "     - 0.10 / 0.20", "     - 60 / 70"]
     cold = lines.index("   * - ss_cold")
     assert lines[cold + 5:cold + 8] == ["     - "] * 3
+
+
+def test_calibration_table_spans_the_samples_in_either_order(tmp_path):
+    from measure.datasheet import calibration_text
+    expected = ["   * - tt, 2 mismatch samples", "     - -8.50 to 7.25 / -16.50 to 4.00",
+                "     - -0.25 to 1.90 / -0.50 to 1.50", "     - 53 to 72 / 44 to 76"] + ["     - "] * 4
+    for name, runs in (("forward", SAMPLE_RUNS), ("reversed", SAMPLE_RUNS[::-1])):
+        write_calibration(tmp_path / name, samples=runs)
+        lines = calibration_text(tmp_path / name, "a run").splitlines()
+        assert lines[-8:] == expected
+
+
+def test_calibration_table_needs_its_samples(tmp_path):
+    from measure.datasheet import calibration_text
+    write_calibration(tmp_path / "none", samples=())
+    with pytest.raises(MeasureError):
+        calibration_text(tmp_path / "none", "a run")
+    lines = calibration_text(tmp_path / "none", "a run", partial=True).splitlines()
+    assert lines[-8:-6] == ["   * - tt, mismatch samples", f"     - {NO_VALUE}"]
+    write_calibration(tmp_path / "garbled", samples=())
+    write_samples(tmp_path / "garbled", drop="code_q")
+    with pytest.raises(MeasureError):
+        calibration_text(tmp_path / "garbled", "a run", partial=True)
+    write_calibration(tmp_path / "gap", samples=())
+    write_samples(tmp_path / "gap")
+    (tmp_path / "gap" / "offset_calibration" / "tt_sample_1").rename(
+        tmp_path / "gap" / "offset_calibration" / "tt_sample_3")
+    with pytest.raises(MeasureError):
+        calibration_text(tmp_path / "gap", "a run")
 
 
 def test_calibration_table_needs_every_corner_and_value(tmp_path):

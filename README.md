@@ -116,7 +116,7 @@ Other targets, outside CI:
 | `make plots`, `make schematic-png`, `make datasheet-table` | the datasheet's curves (matplotlib), its schematic pictures (xschem on xvfb-run) and its results table from the last `make signoff` |
 | `make review-rail-droop` | review run R21, supply collapse in the drawn block with wire resistance |
 | `make review-self-mixing` | the offset calibration with a -40 dBm tone at the LO frequency on RF_IN, standing in for the board's self-mixing |
-| `make review-calibration-mismatch` | the RF-mode calibration over 20 mismatch samples at tt, the row that CI leaves to this run |
+| `make review-calibration-mismatch` | the RF-mode calibration at tt and over its 20 mismatch samples, those two rows alone |
 
 ## Contents
 
