@@ -111,7 +111,9 @@ sweeps: netlists model layout
 	python3 -m measure.sweeps record build/sweeps $(CORNERS) > doc/sweeps.rst || status=1; \
 	exit $$status
 
-# The datasheet's curves. The runs land in build/plots, and the PNGs in doc/ are generated and committed.
+# The datasheet's curves. The runs land in build/plots, and the PNGs in doc/ are generated and committed,
+# each with a note that names PLOTS_RUN.
+PLOTS_RUN ?= make plots on commit $(shell git rev-parse --short HEAD)
 plots: netlists model layout layout-png
 	python3 -m pip install --quiet --disable-pip-version-check matplotlib
 	signoff sim $(CONFIG) bandwidth --corner tt,ss_hot,ss_hot_lowrc --samples 0 -j 3 --out build/plots/bandwidth
@@ -119,7 +121,7 @@ plots: netlists model layout layout-png
 	signoff sim $(CONFIG) quadrature --corner $(CORNERS) --samples 0 -j 3 --out build/plots/quadrature
 	signoff sim $(CONFIG) quadrature --corner tt -j 3 --out build/plots/quadrature_mismatch
 	signoff sim $(CONFIG) compression --corner ss_cold --samples 0 --out build/plots/compression
-	python3 -m measure.plots build/plots doc
+	python3 -m measure.plots build/plots doc "$(PLOTS_RUN)"
 
 # The datasheet's schematics, exported by xschem on a virtual display; the PNGs in doc/ are generated and committed.
 schematic-png: netlists

@@ -86,9 +86,12 @@ def compression_curve(folder):
     return levels, {path: np.asarray(p) for path, p in outputs.items()}, points
 
 
-def save(figure, path):
+def save(figure, path, run):
+    """Write a curve with a note of the make target and the run that made it."""
+    if not run.strip():
+        raise MeasureError("no run named for the curves")
     figure.tight_layout()
-    figure.savefig(path, dpi=90, metadata={"Description": NOTE})
+    figure.savefig(path, dpi=90, metadata={"Description": f"{NOTE}, {run}"})
 
 
 SCHEMATIC_NOTE = "Exported from xschem by make schematic-png (xschem print png, then python3 -m measure.plots stamp)"
@@ -110,7 +113,7 @@ def stamp(source, target, note=SCHEMATIC_NOTE):
     matplotlib.image.imsave(target, pixels, metadata={"Description": note})
 
 
-def main(root, out):
+def main(root, out, run):
     import matplotlib
 
     matplotlib.use("Agg")
@@ -130,7 +133,7 @@ def main(root, out):
     axes.set_ylabel("Conversion gain, state 3 (dB)")
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=7)
-    save(figure, out / "datasheet_gain_frequency.png")
+    save(figure, out / "datasheet_gain_frequency.png", run)
     plt.close(figure)
 
     # GAIN PER STATE
@@ -142,7 +145,7 @@ def main(root, out):
     axes.set_ylabel("Conversion gain at 20 MHz (dB)")
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=7)
-    save(figure, out / "datasheet_gain_states.png")
+    save(figure, out / "datasheet_gain_states.png", run)
     plt.close(figure)
 
     # PHASE ERROR AGAINST LO FREQUENCY
@@ -163,7 +166,7 @@ def main(root, out):
     axes.set_ylabel("I/Q phase error at the switch gates (deg)")
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=7)
-    save(figure, out / "datasheet_phase_error.png")
+    save(figure, out / "datasheet_phase_error.png", run)
     plt.close(figure)
 
     # OUTPUT COMPRESSION AT SS_COLD
@@ -178,7 +181,7 @@ def main(root, out):
     axes.set_ylabel("Output power into 100 ohm (dBm)")
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=7)
-    save(figure, out / "datasheet_compression.png")
+    save(figure, out / "datasheet_compression.png", run)
     plt.close(figure)
 
 
@@ -186,9 +189,9 @@ if __name__ == "__main__":
     try:
         if len(sys.argv) == 4 and sys.argv[1] == "stamp":
             stamp(sys.argv[2], sys.argv[3])
-        elif len(sys.argv) == 3:
-            main(sys.argv[1], sys.argv[2])
+        elif len(sys.argv) == 4:
+            main(*sys.argv[1:])
         else:
-            sys.exit("usage: python3 -m measure.plots RUN_FOLDER OUT_FOLDER | stamp EXPORTED.png OUT.png")
+            sys.exit("usage: python3 -m measure.plots RUN_FOLDER OUT_FOLDER 'RUN' | stamp EXPORTED.png OUT.png")
     except MeasureError as error:
         sys.exit(f"plots: {error}")

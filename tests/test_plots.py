@@ -61,3 +61,18 @@ def test_stamp_refuses_a_missing_garbled_or_tiny_picture(tmp_path):
     with pytest.raises(MeasureError, match="not a schematic"):
         plots.stamp(tmp_path / "tiny.png", tmp_path / "out.png")
     assert not (tmp_path / "out.png").exists()
+
+
+def test_curve_names_its_run_and_needs_one(tmp_path):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots()
+    axes.plot([0, 1], [1, 0])
+    plots.save(figure, tmp_path / "curve.png", "make plots on commit abc1234")
+    assert b"make plots on commit abc1234" in (tmp_path / "curve.png").read_bytes()
+    with pytest.raises(MeasureError, match="no run"):
+        plots.save(figure, tmp_path / "other.png", " ")
+    plt.close(figure)

@@ -13,8 +13,9 @@ export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.1
 
 # FLOORPLAN
-# The block holds 23 flip-flops and has 24 signal pins. The core is sized so that the placed cells, the
-# flow's buffers included, fill about a third of it.
+# The block holds 23 flip-flops and has 24 signal pins. The core was sized so that the placed cells, with
+# the port buffers that the flow then added, filled about a third of it; without them they fill 23%
+# (1084 um2, the flow's report on commit 44d99f7).
 export DIE_AREA  = 0 0 90 90
 export CORE_AREA = 10 10 80 80
 export PLACE_DENSITY = 0.5
