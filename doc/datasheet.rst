@@ -90,8 +90,7 @@ Results
 
 The table comes from ``make signoff`` on the commit that it names, which runs ``signoff run`` on
 ``signoff/downconverter.toml`` and ``signoff/lo_quadrature.toml``; here it is the CI run on a clean clone
-of commit 8047eb5, which ended in SIGNOFF FAIL because the RF-mode calibration at tt and ff_cold passed its
-90-minute time-out, so the residual row has no value there (the README says more). The prose
+of commit 44d99f7, which ended in SIGNOFF PASS on both configurations (the README says more). The prose
 figures below that name no run are still the third release's (commit d922e0c). In the channel configuration the
 balun, mixers, VGAs, bias, trims, comparators and Schmitt triggers are schematics with junction areas and
 estimated wire loads, lo_quadrature is its drawn layout extracted with capacitance only, and the logic is
@@ -119,7 +118,7 @@ Curves
 ------
 
 ``make plots`` simulates these curves with ``signoff sim`` and draws them with ``measure/plots.py``; each
-PNG says so in its metadata.
+PNG names its run in its metadata. The curves below are from ``make plots`` on commit 86265a0.
 
 .. image:: datasheet_gain_frequency.png
 
@@ -128,7 +127,8 @@ the two corners that bound the bandwidth (ss_hot and ss_hot_lowrc).
 
 .. image:: datasheet_gain_states.png
 
-Gain per state, read in test mode from one strobed transient at each corner.
+Conversion gain per state in RF mode at 20 MHz, the worse of I and Q, from the RF half of ``test_mode``
+(the analog channel with its gain code from sources) at each corner.
 
 .. image:: datasheet_phase_error.png
 
@@ -176,10 +176,10 @@ rail (tt). The slowest STROBE edge that the benches cover is 1 us from 10 to 90%
 The sequencer and the offset search are one synthesisable SystemVerilog module. Its self-checking bench,
 which also checks the codes found against a comparator model for offsets beyond both ends of the range,
 near zero and of each sign, and its reset test run in Icarus on the RTL and on the routed netlist with 0
-failures and 0 unknown outputs. The stock OpenROAD flow for sky130_fd_sc_hd routes it with no violation,
-with 3.559 ns of setup slack and 0.165 ns of hold slack at the slow and fast corners with a 5% derate, the
-inputs given the tester's transition (``sequencer`` and ``sequencer_flow`` in the CI run of commit
-8047eb5).
+failures and 0 unknown outputs. The stock OpenROAD flow for sky130_fd_sc_hd routes it as 110 cells and
+1128 transistors with no violation, with 4.705 ns of setup slack and 0.065 ns of hold slack at the slow and
+fast corners with a 5% derate, the inputs given the tester's transition (``sequencer`` and
+``sequencer_flow`` in the CI run of commit 44d99f7).
 
 DC-offset calibration
 ---------------------
@@ -220,7 +220,7 @@ after a state-3 calibration are in the results table, and they are not nulled. R
 change and after a large temperature change.
 
 .. list-table:: Trim and comparator, schematic, ``offset_trim`` and ``offset_dac`` at the five corners and
-   20 mismatch samples at tt, from the CI run of commit a4b01d6 (``make signoff`` in ``.ci/run`` on a clean
+   20 mismatch samples at tt, from the CI run of commit 44d99f7 (``make signoff`` in ``.ci/run`` on a clean
    clone); the results table gives each row by corner
    :header-rows: 1
 
@@ -245,9 +245,12 @@ change and after a large temperature change.
 
 .. include:: datasheet_calibration.rst
 
-The table comes from the CI run of commit a4b01d6, in which the RF-mode deck solves with trtol=12 to fit
+The table comes from the CI run of commit 44d99f7, in which the RF-mode deck solves with trtol=12 to fit
 CI's time: at ff_cold that setting put the offsets up to 0.30 mV from the solver's default (residual 0.15
-against 0.45 mV, the same codes), and at tt within 0.05 mV (the bench's comment gives the runs). The
+against 0.45 mV, the same codes), and at tt within 0.05 mV (the bench's comment gives the runs). With the
+smaller routed logic the ff_cold residuals read 0.06 / 0.36 mV against 0.12 / 0.15 mV in the CI run of
+a4b01d6, with the same codes, an error of the same size on other time points; the other corners read the
+same to two decimals. The
 calibration at the crossings is in the crossings note.
 
 LO leakage into RF_IN must stay at about -46 dBm or less. With a -40 dBm tone at the LO frequency on
@@ -265,7 +268,8 @@ Over 20 mismatch samples at tt (``signoff sim`` of ``offset_calibration`` on com
 -16.50 to 10.69 mV (Q), the codes from 53 to 72 and 44 to 76, and the residual of the worse path from 0.23
 to 1.90 mV (-1.90 mV on I in sample 20). The residual's sigma was 0.71 mV on I and 0.47 mV on Q, against the
 comparator's own offset of 0.39 mV sigma and a step of at most 1 mV; what widens the spread on I was not
-traced. This row runs in CI from that commit on, and the table above gives CI's figures in its last row.
+traced. The row runs in CI from commit 44d99f7, whose run gave the same figures (the table above, last
+row).
 
 The planted fault with the comparator's low-pass wired to the
 opposite outputs drives both codes to an end of their range, which the test-mode residual row catches.

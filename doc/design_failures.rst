@@ -240,13 +240,17 @@ Fixes, each measured here:
 Later, on commit b1b4b6d: the routed logic was larger than its job. The stock flow buffered every port (24
 clkdlybuf4s15_1, 192 transistors), built the strobe's tree for 23 flip-flops from clkbuf_16 cells with two
 bufinv_16 dummy loads, and mapped for speed with 3.6 ns of setup slack to spare. Without port buffers, with
-clkbuf_4 cells and no dummy loads, and mapped for area, it routes as 110 cells and 1128 transistors in
-place of 121 and 1632, with 4.705 ns of setup slack and 0.065 ns of hold slack at the slow and fast corners
-and no violation (flow script). Side by side under equal load, the first 30 ns of the RF calibration at tt
-took 58.9 s against 77.5 s. At tt the logic benches read as before: the test-mode calibration -0.35 to
-0.33 mV with codes 63 / 63, the test-mode step error 0.06063 dB and the wrap error 0.01352 dB, and
+clkbuf_4 cells and no dummy loads, and mapped for area, it routes as 110 cells and 1128 transistors in place
+of 121 and 1632, with 4.705 ns of setup slack and 0.065 ns of hold slack at the slow and fast corners and no
+violation (flow script). Side by side under equal load, the first 30 ns of the RF calibration at tt took
+58.9 s against 77.5 s. At tt the logic benches read as before: the test-mode calibration -0.35 to 0.33 mV
+with codes 63 / 63, the test-mode step error 0.06063 dB and the wrap error 0.01352 dB, and
 ``sequencer_pins`` codes 1, 2, 3, 0 at the five corners (``signoff sim``). The calibration's 20 mismatch
-samples then took 11 to 13 minutes each, seven at a time, so their row runs in CI.
+samples then took 11 to 13 minutes each, seven at a time, so from 44d99f7 their row runs in CI. In the CI
+run of 44d99f7 the calibration took 13 to 14 minutes a corner and 22 at ff_cold, against 31 to 36 and 50 in
+the run of a4b01d6, and CI took 1 h 1 min with the samples in it. That is still twice the plan's 30 minutes:
+the calibration's 25 runs alone took 328 minutes of one core (41 minutes of the 8 cores), because every one
+of them runs the logic at transistor level through about 600 ns of LO time points.
 
 Tried and left: a 10 or 15 ps step and trtol=20 made ff_cold slower; itl4=40, abstol=1e-9, vntol=1e-5
 changed neither time points nor iterations; method=gear took 60% more time points at tt; KLU on the

@@ -348,7 +348,8 @@ runs of this release's schematics during the work; the rows named come from this
        the comparator's offset is 0.39 mV sigma over 20 samples, and its noise referred to its input
        (88 to 135 uV rms) is printed.
      - rows ``trim_step``, ``comparator_offset``, and ``offset_residual_mismatch`` over 20 samples at tt,
-       in CI from commit b1b4b6d (worst 1.90 mV in ``make review-calibration-mismatch`` on that commit).
+       in CI from commit 44d99f7 (worst 1.90 mV in that CI run, as in ``make review-calibration-mismatch``
+       on b1b4b6d).
    * - R40
      - A 6-bit trim could not give the range and step together at every corner.
      - medium
@@ -383,6 +384,6 @@ runs of this release's schematics during the work; the rows named come from this
        test-mode samples run their test-mode half on the channel, and lo_quadrature's extracted bench
        solves with KLU (design failures: CI past its two hours). From commit b1b4b6d the routed logic
        is 1128 transistors in place of 1632 (no port buffers, a clkbuf_4 clock tree, area mapping), a
-       mismatch sample of the RF calibration took 11 to 13 minutes with seven at once, and the 20 samples
-       run in CI.
+       mismatch sample of the RF calibration took 11 to 13 minutes with seven at once, and from commit
+       44d99f7 the 20 samples run in CI.
      - CI wall time, recorded in the README.
