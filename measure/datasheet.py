@@ -128,10 +128,14 @@ def calibration_text(spec_dir, run, partial=False):
                      pair(test, "test_code_i", "test_code_q", 0)] if corner == "tt" else ["", "", ""])
         except KeyError as missing:
             raise MeasureError(f"no value {missing} for {corner}") from None
-        lines += [f"   * - {row[0]}"] + [f"     - {cell}" for cell in row[1:]]
-    row = samples_row(spec_dir / "offset_calibration", partial)
-    lines += [f"   * - {row[0]}"] + [f"     - {cell}" for cell in row[1:]]
+        lines += list_row(row)
+    lines += list_row(samples_row(spec_dir / "offset_calibration", partial))
     return "\n".join(lines) + "\n"
+
+
+def list_row(cells):
+    """One row of an RST list-table."""
+    return [f"   * - {cells[0]}"] + [f"     - {cell}" for cell in cells[1:]]
 
 
 def span(values, name, digits):

@@ -24,10 +24,10 @@ def code_at(table, path, time, supply):
     """Trim code of one path from its bit columns (t{path}6 is the MSB) at the given time."""
     t = column(table, "time")
     # A mismatch sample's run stops at the end of its last read, where the sum of the deck's times can
-    # exceed the record's last time by a rounding error; 1 fs is far below any time step.
+    # exceed the record's last time by a rounding error; 1 fs is far below any time step, and np.interp
+    # reads such a time as the record's last sample.
     if not t[0] - 1e-15 <= time <= t[-1] + 1e-15:
         raise MeasureError(f"no sample at {time:g} s")
-    time = min(max(time, t[0]), t[-1])
     code = 0
     for bit in range(BITS - 1, -1, -1):
         level = float(np.interp(time, t, column(table, f"t{path}{bit}")))
