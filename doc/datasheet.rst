@@ -204,12 +204,21 @@ count while CAL is 1.
 
 A calibration goes as follows:
 
-1. Set the gain state and the mode. In RF mode the LO must run at 0 dBm and RF_IN must see its board
-   source with no signal; without the LO the mixers sit at arbitrary levels and the codes found mean
-   nothing. In test mode (TEST at 1, no LO) the calibration runs against the test-mode offset.
-2. Pulse RESET_N low. Both codes go to mid-scale (64), and the gain count goes to 0.
-3. Raise CAL at least 8 ns before the first strobe, and give the first strobe at least 60 ns after the LO
-   starts, so that the outputs and the comparators' low-pass settle.
+1. Set the mode, and in RF mode the gain state on GAIN1 and GAIN0. In RF mode the LO must run at 0 dBm
+   and RF_IN must see its board source with no signal; without the LO the mixers sit at arbitrary levels
+   and the codes found mean nothing. In test mode (TEST at 1, no LO) the calibration runs against the
+   test-mode offset.
+
+   The mixers do not chop their own offset in test mode, so that offset spreads far wider than in RF mode
+   and on some dice lies beyond the trim's reach. There the search ends with the code at 0 or 127 and the
+   offset is not nulled, so the test-mode residual is no screen for the RF-mode calibration. Its row in
+   the results table is met on the nominal die at tt, and counts a code at the end of its range with the
+   offset beyond that end as met.
+2. Pulse RESET_N low. Both codes go to mid-scale (64), and the gain count goes to 0. In test mode the
+   count is the gain code, so step it to the wanted state after this pulse, with CAL at 0 (three strobes
+   for state 3).
+3. Raise CAL at least 8 ns before the first calibration strobe, and give that strobe at least 60 ns after
+   the LO starts, so that the outputs and the comparators' low-pass settle.
 4. Give seven strobes, each high for 10 ns or more and low for 70 ns or more (period 80 ns or more). The
    high time holds the comparator's decision (5 ns or less) before the falling edge registers it; the
    low time is what a 32 mV trim step needs to settle at the comparator to 0.5 mV at ss_hot.

@@ -387,3 +387,9 @@ runs of this release's schematics during the work; the rows named come from this
        mismatch sample of the RF calibration took 11 to 13 minutes with seven at once, and from commit
        44d99f7 the 20 samples run in CI.
      - CI wall time, recorded in the README.
+   * - R43
+     - The datasheet reset the test-mode gain count after setting it and gave the test-mode residual
+       without saying R14's offsets can exceed the trim's reach.
+     - low
+     - Steps reordered, reach stated.
+     - ``offset_calibration_test`` order: 0.33 mV at tt, CI run of 44d99f7.
